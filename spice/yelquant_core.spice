@@ -10,7 +10,9 @@
 * Bias and input
 * ---------------------------------------------------------------------------
 xbias VDD VSS IREF VCN VCP VBL VBH VBF bias_gen
-xmirror VDD VSS IIN ND VG N5 N4 N3 N2 N1 N0 VCP VBF CAL input_mirror
+* The follower gate (FG) is joined to the input node here, so that the loop
+* bench can open the loop at this pin.
+xmirror VDD VSS IIN ND ND VG N5 N4 N3 N2 N1 N0 VCP VBF CAL input_mirror
 
 * ---------------------------------------------------------------------------
 * Threshold array
