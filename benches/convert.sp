@@ -1,4 +1,4 @@
-* Yelquant convert bench: every integer-LSB input at 500 kS/s
+* Yelquant convert bench
 * ---------------------------------------------------------------------------
 * convert.sp  Every integer input, latched 1.8 us after its step
 * ---------------------------------------------------------------------------
@@ -14,13 +14,13 @@
 vsupply  VSUP 0 {vdd}
 iref     VSUP IREF dc 10u
 
-* clock edges at start + latch + n period, from n = -3 so that reset is out
+* latch edges at latch + n period, so reset is out before the first step
 vclock   CLKS 0 pulse(0 {vdd} {latch - 0.5n} 1n 1n {period / 2} {period})
 vreset   RST_N 0 pwl(0 0 1u 0 1.001u {vdd})
 
 .control
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(iref) v(xdut.xcore.vg)
-tran 5n 134u
+tran 20n 134u
 let code5 = v(code5)
 let code4 = v(code4)
 let code3 = v(code3)

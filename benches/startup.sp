@@ -1,0 +1,35 @@
+* Yelquant start-up bench
+* ---------------------------------------------------------------------------
+* startup.sp  Codes from 60 to 80 us after the supply starts to rise
+* ---------------------------------------------------------------------------
+.options num_threads=1
+.include spice/yelquant_core.spice
+.include spice/yelquant.spice
+.include build/logic/yelquant_register.spice
+.include benches/rig.inc
+
+.param period=2u latch=1.8u ramp=10u
+
+* supply, reference and input all rise together from zero
+vsupply  VSUP 0 pwl(0 0 {ramp} {vdd})
+iref     VSUP IREF pwl(0 0 {ramp} 10u)
+iin_hold IIN VSS pwl(0 0 {ramp} 16u)
+
+* clock and reset start once the supply is up
+vclock   CLKS 0 pulse(0 {vdd} {ramp + latch - 0.5n} 1n 1n {period / 2} {period})
+vreset   RST_N 0 pwl(0 0 12u 0 12.001u {vdd})
+
+.control
+save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 20n 80.2u
+let code5 = v(code5)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat code5 code4 code3 code2 code1 code0
+.endc
+.end
