@@ -6,8 +6,9 @@ LEAVES  := bias_gen input_mirror threshold_array comparator trim_dac
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 CONFIG   = signoff/yelquant.toml
+CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists stimulus test signoff convert clean
+.PHONY: all setup schematics netlists stimulus test signoff check convert clean
 
 all: netlists logic stimulus
 
@@ -48,13 +49,22 @@ benches/convert_steps.inc benches/convert_fast_steps.inc &: benches/steps.py
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test:
+# scipy and pytest are the only packages the project adds to the machine
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy pytest
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-convert: all
+check: setup all
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+convert: setup all
 	signoff sim $(CONFIG) convert --corner tt
 
 clean:

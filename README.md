@@ -1,0 +1,84 @@
+# Yelquant
+
+Yelquant is a 6-bit current-input converter IP on SKY130 with 1.8 V devices.
+It turns a sensed current of 0 to 32 uA (LSB 0.5 uA), drawn out of pin IIN,
+into a code at 500 kS/s from a 1.62 to 1.98 V supply over -40 to 125 C. It is
+built on the threshold-controlled current comparator (Hang, Ren and Wu,
+Design of Current-Mode CMOS Quaternary Circuits Based on Threshold-Controllable
+Technique, sections 2 and 3.1). Comparator k compares a copy of the input with
+(2^k - 0.5) LSB plus the weights of the higher bits decided as one. Those
+weights are steered into its node by the higher comparators' own outputs, so
+the code ripples from bit 5 down to bit 0 without a SAR register, and a clocked
+register latches it 1.8 us after each input step.
+
+## 1. Block diagram
+
+```
+IIN ──[CAL switch]──┬── input_mirror ── copy k (x6) ──► node k ◄── threshold_array:
+                    │   follower-driven gate,  │                    fixed + bias + steered weights
+                    │   six cascoded copies    │               ◄── trim_dac k (TRIM k)
+                    └◄─ injection units        ▼
+IREF ─► reference units ─ VBN ─► bias_gen    comparator k (clamps, two inverters) ─► D k, DB k
+                                              D k, DB k ─► steering of nodes 0 .. k-1
+                                              D[5:0] ─► output register ─► CODE[5:0]
+```
+
+The five analog leaves are xschem schematics, each typed out from its device
+table (`xschem/NAME.devices`, with the reason for every size) by
+`xschem/draw.py`. The levels above them are hand-written SPICE. The output
+register is SystemVerilog, synthesised by Yosys onto sky130_fd_sc_hd and
+simulated with the PDK's cell netlists.
+
+| Block | Source | Function |
+|---|---|---|
+| bias_gen | `xschem/bias_gen.sch` | cascode, clamp and follower biases from VBN |
+| input_mirror | `xschem/input_mirror.sch` | input loop, input isolation, six cascoded PMOS copies |
+| threshold_array | `xschem/threshold_array.sch` | 789 half-LSB units, steering pairs, dump, injection groups |
+| comparator | `xschem/comparator.sch` | node clamps and two-inverter gain stage |
+| trim_dac | `xschem/trim_dac.sch` | 4-bit offset-binary sink at a node's cascode source |
+| yelquant_core | `spice/yelquant_core.spice` | analog core with estimated wire loads |
+| yelquant | `spice/yelquant.spice` | core with the output register |
+| yelquant_register | `rtl/yelquant_register.sv` | output register with reset synchroniser |
+
+## 2. Results
+
+The table below gives the figures of the sign-off run
+`signoff run signoff/yelquant.toml` of this revision (report in
+`build/signoff/yelquant/report.json`). Every figure comes from the schematic
+netlists, since no block is drawn yet. Rows that are not met, and every part
+not built yet, are listed in `signoff/pending` with their reasons.
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands do all the set-up on a fresh machine. The first runs the
+converter at the typical corner and prints its codes, and the second runs the
+tests and the sign-off, as CI does.
+
+```
+make convert
+make check
+```
+
+Both need the tools of the machine image: ngspice, xschem, Yosys, the SKY130
+PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+run whose last line is SIGNOFF PASS is signed off. `make check` installs the
+Python packages it needs (scipy and pytest) and prints `signoff/pending` at the
+end.
+
+## 4. Operating rules
+
+The following rules apply to the calibration engine, which is not built yet.
+
+| Rule | Value |
+|---|---|
+| RST_N low after VDD and IREF are valid | at least 60 us, because VBN charges from IREF in about 30 us |
+| cycles between clearing CAL and asserting CAL_DONE | 8, so that VBN recovers from the injection units switching off |
+| calibration length from reset release | 120 cycles |
+
+## 5. Documents
+
+- `doc/design_review.rst` lists the faults found in the plan and what covers
+  each one.
+- `doc/failures.rst` records each design failure met, with its cause and fix.
