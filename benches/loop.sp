@@ -22,8 +22,8 @@ vdrive   DRIVE 0 dc 0 ac 1
 
 * blocks of the core around the loop, at their own operating points
 xbias    VDD VSS IREF VCN VCP VBL VBH VBF bias_gen
-xmirror  VDD VSS IIN ND FG VG N5 N4 N3 N2 N1 N0 VCP VBF VSS input_mirror
-xarray   VDD VSS IREF VCN ND N5 N4 N3 N2 N1 N0 S5 S4 S3 S2 S1 S0
+xmirror  VDD VSS IIN ND FG VG N5 N4 N3 N2 N1 N0 VCP VBF VCN IP VSS input_mirror
+xarray   VDD VSS IREF VCN ND IP N5 N4 N3 N2 N1 N0 S5 S4 S3 S2 S1 S0
 + D5 D4 D3 D2 D1 DB5 DB4 DB3 DB2 DB1 VSS VSS VSS VSS VSS VSS VSS threshold_array
 xcomp5   VDD VSS N5 VBL VBH D5 DB5 comparator
 xcomp4   VDD VSS N4 VBL VBH D4 DB4 comparator
@@ -41,6 +41,7 @@ xtrim0   VSS IREF S0 VDD VSS VSS VSS trim_dac
 * wire loads of the core
 cwire_vg VG   VSS 2p
 cwire_nd ND   VSS 0.2p
+cwire_ip IP   VSS 0.1p
 
 .control
 ac dec 40 1k 1g

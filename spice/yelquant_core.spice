@@ -12,12 +12,12 @@
 xbias VDD VSS IREF VCN VCP VBL VBH VBF bias_gen
 * The follower gate (FG) is joined to the input node here, so that the loop
 * bench can open the loop at this pin.
-xmirror VDD VSS IIN ND ND VG N5 N4 N3 N2 N1 N0 VCP VBF CAL input_mirror
+xmirror VDD VSS IIN ND ND VG N5 N4 N3 N2 N1 N0 VCP VBF VCN IP CAL input_mirror
 
 * ---------------------------------------------------------------------------
 * Threshold array
 * ---------------------------------------------------------------------------
-xarray VDD VSS IREF VCN ND N5 N4 N3 N2 N1 N0 S5 S4 S3 S2 S1 S0
+xarray VDD VSS IREF VCN ND IP N5 N4 N3 N2 N1 N0 S5 S4 S3 S2 S1 S0
 + D5 D4 D3 D2 D1 DB5 DB4 DB3 DB2 DB1 INJ5 INJ4 INJ3 INJ2 INJ1 INJ0 CAL threshold_array
 
 * ---------------------------------------------------------------------------
@@ -43,6 +43,7 @@ xtrim0 VSS IREF S0 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0 trim_dac
 cwire_vg    VG   VSS 2p
 cwire_vbn   IREF VSS 1p
 cwire_nd    ND   VSS 0.2p
+cwire_ip    IP   VSS 0.1p
 cwire_vcn   VCN  VSS 0.5p
 cwire_vcp   VCP  VSS 0.3p
 cwire_vbl   VBL  VSS 0.1p

@@ -132,6 +132,17 @@ def test_convert_clean(tmp_path):
     assert values["worst_input_lsb"] == -1
 
 
+def test_convert_offset_skips_lead_in(tmp_path):
+    write_convert(tmp_path, [32] + conversion_order())
+    values = figures(post(tmp_path, *CONVERT, "--offset", "2u", "--vdd", "1.8"))
+    assert values["code_errors"] == 0
+
+    # without the offset every read lands one step early
+    values = figures(post(tmp_path, *CONVERT, "--vdd", "1.8"))
+    assert values["code_errors"] == 64
+    assert values["worst_input_lsb"] == 0
+
+
 def test_convert_wrong_codes(tmp_path):
     codes = conversion_order()
 
