@@ -53,11 +53,18 @@ open.
 -------------------------------------------
 
 The ripple bench at tt read codes from 19 to 47 at 32 LSB with 50 mV at 2 MHz
-on VDD. The copies' common gate is driven by an NMOS follower whose input node
-is held against VSS, while the copies' sources move with VDD, so the ripple
-appears in full as source-gate voltage. The loop gain at 2 MHz is near one and
-removes little of it. The fix needs a gate driver referenced to VDD and is
-open.
+on VDD (24 LSB in the first whole sign-off run). The copies' common gate was
+driven by an NMOS follower whose input node was held against VSS by its
+capacitor and by the 2 pF of the pin, while the copies' sources move with VDD,
+so the ripple appeared in full as source-gate voltage. The loop gain at 2 MHz
+is near one and removed little of it. Three changes reference the gate to VDD.
+The input capacitor now goes to VDD. The pin current enters through a
+common-gate NMOS, so the pin and its capacitance sit at a fixed voltage against
+VSS and no longer load the input node. The follower sits in its own p-well,
+body tied to its source, so it passes the node's ripple without the body
+effect loss. The ripple bench then read 32 at all sixteen phases. The loop
+zero resistor went from 6.5 kOhm to 4.2 kOhm and the capacitor from 6 pF to
+8 pF to keep the phase margin above 45 degrees at every corner.
 
 6. Full-scale gain bench missed its transition
 ----------------------------------------------
@@ -73,3 +80,14 @@ rises". The sweep windows are now 0.64 uA and 1.2 uA wide.
 With a 5 ns print step the convert bench took 250 CPU seconds at tt, because
 ngspice also caps its internal step at the print step. A 20 ns step gives the
 same codes in 136 seconds.
+
+8. Residual code errors at ss_cold and ff_hot
+---------------------------------------------
+
+After the changes of entry 5 the convert bench gave no wrong code at tt and
+ss_hot, 6 at ss_cold and 5 at ff_hot. At ff_hot the errors are inputs near
+full scale read one LSB off. At ss_cold comparator 2 sits at zero overdrive for
+input 59 and toggles with the lower bits for the whole conversion, which points
+to a gain error of about +0.8% on the copies near full scale, and a few codes
+far from their input (28 read as 0, 32 read as 48) follow such toggling. The
+cause is not found yet and the row stays open.

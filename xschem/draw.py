@@ -93,20 +93,20 @@ def mos_instance(device, x, y):
                    for (dx, dy, side), net in zip((pins[p] for p in "DGSB"), device["nets"])]
 
 
-def cap_instance(device, x, y):
+def passive_instance(device, x, y, pins, count_key):
     attributes = (f"name={device['name']} model={device['model']} W={device['W']} "
-                  f"L={device['L']} MF={device['mult']} spiceprefix=X")
+                  f"L={device['L']} {count_key}={device['mult']} spiceprefix=X")
     lines = [f"C {{sky130_fd_pr/{device['model']}.sym}} {x} {y} 0 0 {{{attributes}}}"]
     return lines, [(x + dx, y + dy, side, net)
-                   for (dx, dy, side), net in zip(CAP_PINS.values(), device["nets"][:2])]
+                   for (dx, dy, side), net in zip(pins.values(), device["nets"][:len(pins)])]
+
+
+def cap_instance(device, x, y):
+    return passive_instance(device, x, y, CAP_PINS, "MF")
 
 
 def res_instance(device, x, y):
-    attributes = (f"name={device['name']} model={device['model']} W={device['W']} "
-                  f"L={device['L']} mult={device['mult']} spiceprefix=X")
-    lines = [f"C {{sky130_fd_pr/{device['model']}.sym}} {x} {y} 0 0 {{{attributes}}}"]
-    return lines, [(x + dx, y + dy, side, net)
-                   for (dx, dy, side), net in zip(RES_PINS.values(), device["nets"][:3])]
+    return passive_instance(device, x, y, RES_PINS, "mult")
 
 
 def schematic(name, ports, devices):

@@ -11,6 +11,15 @@ weights are steered into its node by the higher comparators' own outputs, so
 the code ripples from bit 5 down to bit 0 without a SAR register, and a clocked
 register latches it 1.8 us after each input step.
 
+The input current enters through a common-gate NMOS, so the pin stays near
+0.4 V against VSS. The input device and the six copies share one gate, which
+an NMOS source follower drives from the input node. The follower's 100 uA and
+its low output resistance keep the gate pole above the loop crossover over the
+whole input range. The input node's capacitor is tied to VDD and the follower
+sits in its own p-well, so the gate follows supply ripple and the copies do
+not. Every comparison node is clamped inside its accurate window, so units,
+cascodes and copies stay saturated in both decision states.
+
 ## 1. Block diagram
 
 ```
@@ -48,7 +57,27 @@ The table below gives the figures of the sign-off run
 netlists, since no block is drawn yet. Rows that are not met, and every part
 not built yet, are listed in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+The next table lists every row of the specification with its figure.
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| codes_typical | 0 wrong codes | 0 | tt | met |
+| codes_all_corners | 0 wrong codes | 0 at tt and ss_hot, 6 at ss_cold, 5 at ff_hot | all | missed |
+| supply_power | at most 600 uW | 556.6 uW | tt | met |
+| supply_ripple | at most 1 LSB | 0 LSB | tt | met |
+| fullscale_gain | within 4% | -0.49% (tt) to -0.92% (ff_hot) | all | met on the schematic, array not drawn |
+| loop_phase_margin | at least 45 deg | 49.7 deg (ff_hot, 32 uA) to 83.5 deg | all, 0.5 and 32 uA | met |
+| startup | 0 wrong codes | 0 | all | met |
+| codes_1msps (stretch) | 0 wrong codes | 0 at tt, 7 at ss_cold, 7 at ss_hot, 12 at ff_hot | all | missed |
+| dnl_calibrated, inl_calibrated, dnl_uncalibrated | 0.5, 0.75, 0.5 LSB | not measured | tt, 40 samples | model not built |
+| model_agreement | at most 0.2 LSB | not measured | tt | model not built |
+| calibration_cycles, logic_failures, reset_unknowns | 128 cycles, 0, 0 | not measured | none | calibration engine not built |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not measured | none | flow not built |
+
+The convert bench also prints, at the latch edges, the spread of VBN and how
+far the copies' gate still moves in the last 0.2 us. At tt these are 0.24 mV
+and 0.28 mV. The planted fault (swapped gates of one steering pair) turns
+codes_typical from met to missed, as the fault check requires.
 
 ## 3. Use
 
