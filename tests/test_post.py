@@ -93,7 +93,7 @@ def convert_table(codes, period=PERIOD, latch=LATCH):
     vbn = 0.7 + 100.0 * time + pwl(time, [(0, 0), (spike, 0), (spike + 20e-9, 0.05),
                                          (spike + 40e-9, 0), (1, 0)])
 
-    # gate moves 1 mV and 4 mV inside the lead, 30 mV well before it
+    # gate moves 1 mV and 4 mV inside the window, 30 mV well before it
     points = [(0.0, 1.0)]
     level = 1.0
     for step, start, move in [(3, LATCH - 0.15e-6, 0.001),

@@ -258,7 +258,7 @@ def excursion(time, wave, times):
 
 
 def settling_step(time, wave, times, lead):
-    """Largest move of the wave over the lead time before each sample time."""
+    """Largest move of the wave over the window before each sample time."""
     lead = _positive("lead", lead)
     time, wave = _waveform(time, wave)
     times = _instants(times, time)
