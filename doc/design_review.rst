@@ -66,7 +66,8 @@ the named bench in ``signoff/yelquant.toml``.
      - At 32 LSB a ripple of 0.5 LSB on the copies flips bit 5.
      - medium
      - The copies must move by less than 0.2 LSB at 2 MHz.
-     - ripple bench, 0 LSB at tt with the gate referenced to VDD
+     - ripple bench, 0 LSB at tt in the schematic sign-off run, with the gate
+       referenced to VDD
    * - R8
      - The start-up row overlapped calibration, and VBN needs about 30 us.
      - medium

@@ -44,7 +44,8 @@ The convert bench at ss_cold gave 62 wrong codes, nearly all one LSB high. At
 low read as one. The LVT diode that sets the high clamp level dropped 0.73 V
 when cold, which left a window of only 0.66 V to 0.89 V. The inverter is now
 0.42/3 and 0.6/1 (trip point 0.77 V at ss_cold, 0.93 V at tt, 1.12 V at
-ff_hot, from a DC sweep of the inverter alone), the high clamp diode is 20 um
+ff_hot, from a DC sweep of the inverter alone in a scratch deck that is not
+kept in the project), the high clamp diode is 20 um
 wide and the low clamp diode 8 um wide. The same bench then gave 4 wrong codes
 at ss_cold, 3 at ss_hot and none at tt and ff_hot. The remaining errors are
 open.

@@ -12,6 +12,7 @@ from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from tables import write_table
 from yelquant.measure import (
     MeasureError, code_errors, codes_at, complex_column, conversion_order,
     excursion, fullscale_gain_error_pct, largest_deviation, phase_margin,
@@ -20,14 +21,6 @@ from yelquant.measure import (
 )
 
 VDD = 1.8
-
-
-def write_table(path, names, columns):
-    rows = np.column_stack(columns)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # ---------------------------------------------------------------------------

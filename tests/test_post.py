@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tables import write_table
 from yelquant.measure import conversion_order
 
 VDD          = 1.8
@@ -21,14 +22,6 @@ LATCH        = 1.8e-6
 CLOCK_TO_OUT = 30e-9
 EDGE         = 10e-9
 CODES        = ["code5", "code4", "code3", "code2", "code1", "code0"]
-
-
-def write_table(path, names, columns):
-    rows = np.column_stack(columns)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def post(folder, *arguments, vdd=None):
