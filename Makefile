@@ -35,6 +35,7 @@ build/xschem/%.spice: xschem/%.sch
 # ---------------------------------------------------------------------------
 
 include logic/Makefile.inc
+-include layout/Makefile.inc
 
 # ---------------------------------------------------------------------------
 # Bench stimulus

@@ -9,16 +9,16 @@
 * ---------------------------------------------------------------------------
 * Bias and input
 * ---------------------------------------------------------------------------
-xbias VDD VSS IREF VCN VCP VBL VBH VBF bias_gen
+xbias VDD VSS IREF VCN VCP VCG VBL VBH VBF bias_gen
 * The follower gate (FG) is joined to the input node here, so that the loop
 * bench can open the loop at this pin.
-xmirror VDD VSS IIN ND ND VG N5 N4 N3 N2 N1 N0 VCP VBF VCN IP CAL input_mirror
+xmirror VDD VSS IIN ND ND VG N5 N4 N3 N2 N1 N0 VCP VBF VCG IP CAL input_mirror
 
 * ---------------------------------------------------------------------------
 * Threshold array
 * ---------------------------------------------------------------------------
 xarray VDD VSS IREF VCN ND IP N5 N4 N3 N2 N1 N0 S5 S4 S3 S2 S1 S0
-+ D5 D4 D3 D2 D1 DB5 DB4 DB3 DB2 DB1 INJ5 INJ4 INJ3 INJ2 INJ1 INJ0 CAL threshold_array
++ D5 D4 D3 D2 D1 DB5 DB4 DB3 DB2 DB1 INJ5 INJ4 INJ3 INJ2 INJ1 INJ0 threshold_array
 
 * ---------------------------------------------------------------------------
 * Comparators and trims

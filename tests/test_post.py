@@ -22,6 +22,7 @@ LATCH        = 1.8e-6
 CLOCK_TO_OUT = 30e-9
 EDGE         = 10e-9
 CODES        = ["code5", "code4", "code3", "code2", "code1", "code0"]
+DECISIONS    = ["d5", "d4", "d3", "d2", "d1", "d0"]
 
 
 def post(folder, *arguments, vdd=None):
@@ -77,32 +78,63 @@ def code_waves(time, codes, period=PERIOD, latch=LATCH):
     return waves
 
 
-def convert_table(codes, period=PERIOD, latch=LATCH):
-    time = np.arange(0.0, len(codes) * period + 1e-12, 10e-9)
-    waves = code_waves(time, codes, period, latch)
+def decision_waves(time, codes, period=PERIOD, late_step=None):
+    """Comparator decisions, settled 0.3 us into each period, with an optional
+    pair of late edges on D3 0.1 us before the latch of late_step."""
+    waves = []
+    for bit in range(5, -1, -1):
+        level = 0.0
+        points = [(0.0, 0.0)]
+        for step, code in enumerate(codes):
+            change = step * period + 0.3e-6
+            new_level = VDD * ((code >> bit) & 1)
+            points += [(change, level), (change + EDGE, new_level)]
+            level = new_level
+        wave = pwl(time, points)
+        if bit == 3 and late_step is not None:
+            glitch = late_step * period + LATCH - 0.1e-6
+            wave = np.where((time >= glitch) & (time < glitch + 40e-9), VDD - wave, wave)
+        waves.append(wave)
+    return waves
 
-    # vbn drifts 12.6 mV over the latch edges, with a spike between edges
-    spike = 20 * period + 0.5e-6
-    vbn = 0.7 + 100.0 * time + pwl(time, [(0, 0), (spike, 0), (spike + 20e-9, 0.05),
-                                         (spike + 40e-9, 0), (1, 0)])
 
-    # gate moves 1 mV and 4 mV inside the window, 30 mV well before it
+def gate_wave(time, moves, period=PERIOD):
     points = [(0.0, 1.0)]
     level = 1.0
-    for step, start, move in [(3, LATCH - 0.15e-6, 0.001),
-                              (5, 0.5e-6, 0.030),
-                              (10, LATCH - 0.15e-6, 0.004)]:
+    for step, start, move in moves:
         begin = step * period + start
         points += [(begin, level), (begin + 0.1e-6, level + move)]
         level += move
-    gate = pwl(time, points + [(1.0, level)])
-    return time, waves, vbn, gate
+    return pwl(time, points + [(1.0, level)])
+
+
+# gate moves 1 mV and 4 mV inside the window, 30 mV well before it
+GATE_MOVES = [(3, LATCH - 0.15e-6, 0.001), (5, 0.5e-6, 0.030), (10, LATCH - 0.15e-6, 0.004)]
+
+
+def convert_table(codes, period=PERIOD, latch=LATCH, gate_moves=GATE_MOVES, late_step=None):
+    time = np.arange(0.0, len(codes) * period + 1e-12, 10e-9)
+    columns = {"time": time}
+    columns.update(zip(CODES, code_waves(time, codes, period, latch)))
+    columns.update(zip(DECISIONS, decision_waves(time, codes, period, late_step)))
+
+    # vbn drifts 12.6 mV over the latch edges, with a spike between edges
+    spike = 20 * period + 0.5e-6
+    columns["vbn"] = 0.7 + 100.0 * time + pwl(time, [(0, 0), (spike, 0), (spike + 20e-9, 0.05),
+                                                   (spike + 40e-9, 0), (1, 0)])
+
+    # vcn steps up 2 mV for the latch of step 7 alone, vcp stays put
+    bump = 7 * period + latch
+    columns["vcn"] = 1.1 + pwl(time, [(0, 0), (bump - 0.1e-6, 0), (bump - 0.09e-6, 0.002),
+                                      (bump + 0.1e-6, 0.002), (bump + 0.11e-6, 0), (1, 0)])
+    columns["vcp"] = np.full(time.size, 0.8)
+    columns["gate"] = gate_wave(time, gate_moves, period)
+    return columns
 
 
 def write_convert(folder, codes, name="convert.dat", period=PERIOD, latch=LATCH,
-                  order=None):
-    time, waves, vbn, gate = convert_table(codes, period, latch)
-    columns = dict(zip(["time"] + CODES + ["vbn", "gate"], [time, *waves, vbn, gate]))
+                  order=None, **options):
+    columns = convert_table(codes, period, latch, **options)
     names = order or list(columns)
     return write_table(folder / name, names, [columns[key] for key in names])
 
@@ -112,17 +144,48 @@ def write_convert(folder, codes, name="convert.dat", period=PERIOD, latch=LATCH,
 # ---------------------------------------------------------------------------
 
 CONVERT = ["convert", "--period", "2u", "--latch", "1.8u"]
+CONVERT_FIGURES = [
+    "code_errors", "worst_input_lsb", "worst_distance_lsb", "late_edges",
+    "late_edges_input_lsb", "gate_settling_mv", "gate_settling_input_lsb",
+    "vbn_excursion_mv", "vbn_input_lsb", "vcn_excursion_mv", "vcn_input_lsb",
+    "vcp_excursion_mv", "vcp_input_lsb",
+]
 
 
 def test_convert_clean(tmp_path):
-    write_convert(tmp_path, conversion_order())
+    order = conversion_order()
+    write_convert(tmp_path, order)
     values = figures(post(tmp_path, *CONVERT, "--vdd", "1.8"))
-    assert list(values) == ["code_errors", "vbn_excursion_mv", "gate_settling_mv",
-                            "worst_input_lsb"]
+    assert list(values) == CONVERT_FIGURES
     assert values["code_errors"] == 0
+    assert values["worst_input_lsb"] == -1
+    assert values["worst_distance_lsb"] == 0
+    assert values["late_edges"] == 0
+    assert values["late_edges_input_lsb"] == -1
     assert values["vbn_excursion_mv"] == pytest.approx(12.6, rel=1e-3)
     assert values["gate_settling_mv"] == pytest.approx(4.0, rel=1e-3)
-    assert values["worst_input_lsb"] == -1
+    assert values["gate_settling_input_lsb"] == order[10]
+    assert values["vcn_excursion_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert values["vcn_input_lsb"] == order[7]
+    assert values["vcp_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_convert_gate_peak_in_either_order(tmp_path):
+    order = conversion_order()
+    moves = [(3, LATCH - 0.15e-6, 0.004), (10, LATCH - 0.15e-6, 0.001)]
+    write_convert(tmp_path, order, gate_moves=moves)
+    values = figures(post(tmp_path, *CONVERT, "--vdd", "1.8"))
+    assert values["gate_settling_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert values["gate_settling_input_lsb"] == order[3]
+
+
+def test_convert_late_edges(tmp_path):
+    order = conversion_order()
+    write_convert(tmp_path, order, late_step=12)
+    values = figures(post(tmp_path, *CONVERT, "--vdd", "1.8"))
+    assert values["late_edges"] == 2
+    assert values["late_edges_input_lsb"] == order[12]
+    assert values["code_errors"] == 0
 
 
 def test_convert_offset_skips_lead_in(tmp_path):
@@ -133,23 +196,34 @@ def test_convert_offset_skips_lead_in(tmp_path):
     # without the offset every read lands one step early
     values = figures(post(tmp_path, *CONVERT, "--vdd", "1.8"))
     assert values["code_errors"] == 64
-    assert values["worst_input_lsb"] == 0
 
 
-def test_convert_wrong_codes(tmp_path):
-    codes = conversion_order()
+def test_convert_wrong_codes_worst_not_first(tmp_path):
+    order = conversion_order()
+    codes = list(order)
 
-    # step 6 holds input 3, step 9 holds input 59
+    # step 6 holds input 3 read 4 off, step 9 holds input 59 read 32 off
     codes[6] ^= 0b000100
     codes[9] ^= 0b100000
     write_convert(tmp_path, codes)
     values = figures(post(tmp_path, *CONVERT, "--vdd", "1.8"))
     assert values["code_errors"] == 2
+    assert values["worst_input_lsb"] == 59
+    assert values["worst_distance_lsb"] == 32
+
+    # the same two errors the other way round
+    codes = list(order)
+    codes[6] ^= 0b100000
+    codes[9] ^= 0b000100
+    write_convert(tmp_path, codes)
+    values = figures(post(tmp_path, *CONVERT, "--vdd", "1.8"))
     assert values["worst_input_lsb"] == 3
+    assert values["worst_distance_lsb"] == 32
 
 
 def test_convert_reordered_columns_and_env_vdd(tmp_path):
-    order = ["time", "gate", "code0", "vbn", "code1", "code2", "code3", "code4", "code5"]
+    order = ["time", "gate", "code0", "vbn", "d2", "code1", "code2", "vcp", "code3",
+             "code4", "code5", "d0", "d1", "d3", "d4", "d5", "vcn"]
     write_convert(tmp_path, conversion_order(), order=order)
     values = figures(post(tmp_path, *CONVERT, vdd="1.8"))
     assert values["code_errors"] == 0
@@ -165,13 +239,13 @@ def test_convert_read_after_clock_to_output(tmp_path):
     values = figures(post(tmp_path, "convert", "--period", "2u", "--latch", "1.7u",
                           "--vdd", "1.8"))
     assert values["code_errors"] == 63
-    assert values["worst_input_lsb"] == 63
 
 
 def test_convert_fast(tmp_path):
     codes = conversion_order()
     codes[1] = 62
-    write_convert(tmp_path, codes, name="convert_fast.dat", period=1e-6, latch=0.8e-6)
+    write_convert(tmp_path, codes, name="convert_fast.dat", period=1e-6, latch=0.8e-6,
+                  gate_moves=[(3, 0.65e-6, 0.001)])
     values = figures(post(tmp_path, "convert_fast", "--period", "1u", "--latch", "0.8u",
                           "--vdd", "1.8"))
     assert values["code_errors"] == 1
@@ -183,9 +257,13 @@ def test_convert_failures(tmp_path):
     failure(post(tmp_path, *CONVERT, "--vdd", "1.8"), "no such data file")
     failure(post(None, *CONVERT, "--vdd", "1.8"), "SIGNOFF_DIR")
 
-    write_convert(tmp_path, conversion_order(),
-                  order=["time"] + CODES + ["gate"])
+    columns = ["time"] + CODES + DECISIONS + ["vcn", "vcp", "gate"]
+    write_convert(tmp_path, conversion_order(), order=columns)
     failure(post(tmp_path, *CONVERT, "--vdd", "1.8"), "no column 'vbn'")
+
+    columns = ["time"] + CODES + DECISIONS[1:] + ["vbn", "vcn", "vcp", "gate"]
+    write_convert(tmp_path, conversion_order(), order=columns)
+    failure(post(tmp_path, *CONVERT, "--vdd", "1.8"), "no column 'd5'")
 
     path = write_convert(tmp_path, conversion_order())
     failure(post(tmp_path, *CONVERT), "SIGNOFF_VDD")
@@ -206,11 +284,10 @@ def test_convert_failures(tmp_path):
 
 
 def test_convert_invalid_logic_level(tmp_path):
-    path = write_convert(tmp_path, conversion_order())
-    time, *columns = np.loadtxt(path, skiprows=1, unpack=True)
+    columns = convert_table(conversion_order())
     read = 12 * PERIOD + LATCH + 0.1e-6
-    columns[0][np.abs(time - read) < 50e-9] = 0.9
-    write_table(path, ["time"] + CODES + ["vbn", "gate"], [time, *columns])
+    columns["code5"][np.abs(columns["time"] - read) < 50e-9] = 0.9
+    write_table(tmp_path / "convert.dat", list(columns), list(columns.values()))
     failure(post(tmp_path, *CONVERT, "--vdd", "1.8"), "CODE5")
 
 

@@ -26,6 +26,12 @@ COLUMN_PITCH = 900
 ROW_PITCH = 160
 ROWS_PER_COLUMN = 14
 
+# half-LSB unit, two series halves under one gate line
+UNIT_MODEL = "nfet_01v8"
+UNIT_W = "1"
+UNIT_L = "15"
+UNIT_GATE = "VBN"
+
 
 class TableError(Exception):
     pass
@@ -35,14 +41,43 @@ class TableError(Exception):
 # Table reader
 # ---------------------------------------------------------------------------
 
+def unit_stacks(group, count, drain, reason):
+    """Two vector instances: COUNT upper and lower halves with own middles."""
+    suffix = f"[{count - 1}:0]" if count > 1 else ""
+    middle = f"X{group}{suffix}"
+    common = dict(model=UNIT_MODEL, W=UNIT_W, L=UNIT_L, mult="1", column_break=False)
+    return [
+        dict(name=f"MU{group}A{suffix}", nets=[drain, UNIT_GATE, middle, "VSS"],
+             reason=f"{count} units: {reason}", **common),
+        dict(name=f"MU{group}B{suffix}", nets=[middle, UNIT_GATE, "VSS", "VSS"],
+             reason="lower halves of the same units", **common),
+    ]
+
+
 def read_table(path):
     ports = []
     devices = []
+    previous_blank = True
+    column_break = False
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.strip()
-        if not line or line.startswith("#"):
+        if not line:
+            previous_blank = True
             continue
+        if line.startswith("#"):
+            column_break = column_break or previous_blank
+            previous_blank = False
+            continue
+        previous_blank = False
         words = line.split()
+        if words[0] == "unit":
+            if len(words) < 5 or not words[2].isdigit() or int(words[2]) < 1:
+                raise TableError(f"{path.name}:{number}: expected unit GROUP COUNT DRAIN reason")
+            stacks = unit_stacks(words[1], int(words[2]), words[3], " ".join(words[4:]))
+            stacks[0]["column_break"] = column_break
+            column_break = False
+            devices += stacks
+            continue
         if words[0] == "ports":
             for word in words[1:]:
                 name, _, direction = word.partition(":")
@@ -63,7 +98,8 @@ def read_table(path):
         if not model.startswith(("nfet", "pfet", "cap_mim", "res_high_po")):
             raise TableError(f"{path.name}:{number}: unknown model {model}")
         devices.append(dict(name=name, model=model, W=width, L=length, mult=mult,
-                            nets=nets, reason=reason))
+                            nets=nets, reason=reason, column_break=column_break))
+        column_break = False
     if not ports:
         raise TableError(f"{path.name}: no ports line")
     return ports, devices
@@ -117,8 +153,13 @@ def schematic(name, ports, devices):
     for index, (port, direction) in enumerate(ports):
         out.append(f"C {{{PIN_SYMBOLS[direction]}}} -400 {index * 40} 0 0 {{name=p{index} lab={port}}}")
 
+    # A table section that follows a blank line starts a new column, so the
+    # array's groups stand beside the node that they feed.
+    column, row = 0, -1
     for index, device in enumerate(devices):
-        column, row = divmod(index, ROWS_PER_COLUMN)
+        row += 1
+        if (device["column_break"] and index > 0) or row == ROWS_PER_COLUMN:
+            column, row = column + 1, 0
         x = column * COLUMN_PITCH
         y = row * ROW_PITCH
         if device["model"].startswith("cap"):

@@ -267,6 +267,51 @@ def settling_step(time, wave, times, lead):
     return float(np.max(np.abs(moves)))
 
 
+def window_moves(time, wave, times, lead):
+    """Movement (max minus min) of the wave over the window before each sample time."""
+    lead = _positive("lead", lead)
+    time, wave = _waveform(time, wave)
+    times = _instants(times, time)
+    _instants(times - lead, time, "sample time minus lead")
+    moves = np.empty(times.size)
+    for index, end in enumerate(times):
+        start = end - lead
+        inside = (time > start) & (time < end)
+        levels = np.concatenate((np.interp([start, end], time, wave), wave[inside]))
+        moves[index] = levels.max() - levels.min()
+    return moves
+
+
+def level_spread(time, wave, times):
+    """Spread of the wave at the sample times, and the sample farthest from the median."""
+    levels = sample_levels(time, wave, times)
+    farthest = int(np.argmax(np.abs(levels - np.median(levels))))
+    return float(levels.max() - levels.min()), farthest
+
+
+def edges_before(time, logic_wave, times, lead, vdd):
+    """Mid-supply crossings of a logic wave in the window before each sample time."""
+    lead = _positive("lead", lead)
+    vdd = _positive("vdd", vdd)
+    time, logic_wave = _waveform(time, logic_wave)
+    times = _instants(times, time)
+    _instants(times - lead, time, "sample time minus lead")
+    high = logic_wave > vdd / 2
+    crossings = time[1:][high[1:] != high[:-1]]
+    return np.array([np.count_nonzero((crossings > end - lead) & (crossings <= end))
+                     for end in times], dtype=int)
+
+
+def worst_code(expected, measured):
+    """Index of the code farthest from its expected value, and that distance."""
+    expected = _codes("expected codes", expected)
+    measured = _codes("measured codes", measured)
+    _same_length("expected codes", expected, "measured codes", measured)
+    distance = np.abs(measured - expected)
+    index = int(np.argmax(distance))
+    return index, int(distance[index])
+
+
 def transitions(sweep, logic_wave, vdd, rising=True):
     """Every sweep value where the logic wave crosses vdd/2 in one direction."""
     sweep = _vector("sweep", sweep)

@@ -13,15 +13,18 @@ import numpy as np
 
 from yelquant.measure import (
     MeasureError, code_errors, codes_at, complex_column, conversion_order,
-    excursion, fullscale_gain_error_pct, largest_deviation, phase_margin,
-    read_table, sample_levels, settling_step, supply_power_uw, transition,
-    transitions, wrong_codes,
+    edges_before, fullscale_gain_error_pct, largest_deviation, level_spread,
+    phase_margin, read_table, sample_levels, supply_power_uw, transition,
+    transitions, window_moves, worst_code, wrong_codes,
 )
 
-CODE_COLUMNS = ["code5", "code4", "code3", "code2", "code1", "code0"]
-MID_SCALE    = 32
-CLOCK_TO_OUT = 0.1e-6   # s, latch edge to valid register output
-GATE_LEAD    = 0.2e-6   # s, settling window before each latch edge
+CODE_COLUMNS     = ["code5", "code4", "code3", "code2", "code1", "code0"]
+DECISION_COLUMNS = ["d5", "d4", "d3", "d2", "d1", "d0"]
+BIAS_COLUMNS     = ["vbn", "vcn", "vcp"]
+MID_SCALE        = 32
+CLOCK_TO_OUT     = 0.1e-6   # s, latch edge to valid register output
+GATE_LEAD        = 0.2e-6   # s, settling window of VG before each latch edge
+DECISION_LEAD    = 0.3e-6   # s, window before each latch edge that must hold no decision edge
 SWEEP        = "i-sweep"
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -94,21 +97,40 @@ def read_codes(table, edges, vdd):
 def convert(options, name="convert.dat"):
     check_timing(options)
     vdd = supply(options)
-    table = read_table(data_dir() / name, ["time"] + CODE_COLUMNS + ["vbn", "gate"])
+    columns = ["time"] + CODE_COLUMNS + DECISION_COLUMNS + BIAS_COLUMNS + ["gate"]
+    table = read_table(data_dir() / name, columns)
+    time = table["time"]
 
     order = conversion_order()
     edges = options.offset + np.arange(len(order)) * options.period + options.latch
     codes = read_codes(table, edges, vdd)
     print("codes read: " + " ".join(str(code) for code in codes))
+    return conversion_figures(order, codes, table, edges, vdd)
 
-    wrong = [expected for expected, code in zip(order, codes) if code != expected]
-    return [
-        ("code_errors",      code_errors(order, codes)),
-        ("vbn_excursion_mv", 1e3 * excursion(table["time"], table["vbn"], edges)),
-        ("gate_settling_mv", 1e3 * settling_step(table["time"], table["gate"],
-                                                 edges, GATE_LEAD)),
-        ("worst_input_lsb",  wrong[0] if wrong else -1),
-    ]
+
+def conversion_figures(inputs, codes, table, edges, vdd):
+    """Codes, late decisions and bias monitors, each with the input at its peak."""
+    time = table["time"]
+    figures = [("code_errors", code_errors(inputs, codes))]
+
+    worst, distance = worst_code(inputs, codes)
+    figures.append(("worst_input_lsb", inputs[worst] if distance else -1))
+    figures.append(("worst_distance_lsb", distance))
+
+    late = sum(edges_before(time, table[column], edges, DECISION_LEAD, vdd)
+               for column in DECISION_COLUMNS)
+    figures.append(("late_edges", int(late.sum())))
+    figures.append(("late_edges_input_lsb", inputs[int(np.argmax(late))] if late.any() else -1))
+
+    moves = window_moves(time, table["gate"], edges, GATE_LEAD)
+    figures.append(("gate_settling_mv", 1e3 * float(moves.max())))
+    figures.append(("gate_settling_input_lsb", inputs[int(np.argmax(moves))]))
+
+    for column in BIAS_COLUMNS:
+        spread, farthest = level_spread(time, table[column], edges)
+        figures.append((f"{column}_excursion_mv", 1e3 * spread))
+        figures.append((f"{column}_input_lsb", inputs[farthest]))
+    return figures
 
 
 def convert_fast(options):
