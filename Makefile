@@ -10,7 +10,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup schematics netlists stimulus test signoff check convert clean
 
-all: netlists logic stimulus
+all: netlists logic stimulus layout
 
 # ---------------------------------------------------------------------------
 # Leaf schematics and their netlists
@@ -35,7 +35,7 @@ build/xschem/%.spice: xschem/%.sch
 # ---------------------------------------------------------------------------
 
 include logic/Makefile.inc
--include layout/Makefile.inc
+include layout/Makefile.inc
 
 # ---------------------------------------------------------------------------
 # Bench stimulus

@@ -38,10 +38,8 @@ xtrim2   VSS IREF S2 VDD VSS VSS VSS trim_dac
 xtrim1   VSS IREF S1 VDD VSS VSS VSS trim_dac
 xtrim0   VSS IREF S0 VDD VSS VSS VSS trim_dac
 
-* wire loads of the core
+* wire load of the gate line; the array nets carry their extracted capacitance
 cwire_vg VG   VSS 2p
-cwire_nd ND   VSS 0.2p
-cwire_ip IP   VSS 0.1p
 
 .control
 ac dec 40 1k 1g

@@ -39,37 +39,12 @@ xtrim0 VSS IREF S0 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0 trim_dac
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* Routing estimates for the first floorplan, to be replaced by extraction.
+* Routing estimates for the nets outside the drawn array. The array's own
+* nets carry its extracted capacitance.
 cwire_vg    VG   VSS 2p
-cwire_vbn   IREF VSS 1p
-cwire_nd    ND   VSS 0.2p
-cwire_ip    IP   VSS 0.1p
-cwire_vcn   VCN  VSS 0.5p
 cwire_vcp   VCP  VSS 0.3p
 cwire_vbl   VBL  VSS 0.1p
 cwire_vbh   VBH  VSS 0.1p
-cwire_n5    N5   VSS 15f
-cwire_n4    N4   VSS 15f
-cwire_n3    N3   VSS 15f
-cwire_n2    N2   VSS 15f
-cwire_n1    N1   VSS 15f
-cwire_n0    N0   VSS 15f
-cwire_s5    S5   VSS 30f
-cwire_s4    S4   VSS 30f
-cwire_s3    S3   VSS 30f
-cwire_s2    S2   VSS 30f
-cwire_s1    S1   VSS 30f
-cwire_s0    S0   VSS 30f
-cwire_d5    D5   VSS 20f
-cwire_db5   DB5  VSS 10f
-cwire_d4    D4   VSS 20f
-cwire_db4   DB4  VSS 10f
-cwire_d3    D3   VSS 20f
-cwire_db3   DB3  VSS 10f
-cwire_d2    D2   VSS 20f
-cwire_db2   DB2  VSS 10f
-cwire_d1    D1   VSS 20f
-cwire_db1   DB1  VSS 10f
 cwire_d0    D0   VSS 20f
 cwire_db0   DB0  VSS 10f
 .ends yelquant_core

@@ -428,3 +428,165 @@ def test_gain_failures(tmp_path):
     path = tmp_path / "gain_high.dat"
     path.write_text(path.read_text().replace(" d3 ", " dx ", 1))
     failure(post(tmp_path, "gain", "--iref", "10u", "--vdd", "1.8"), "no column 'd3'")
+
+
+# ---------------------------------------------------------------------------
+# Near-threshold bench
+# ---------------------------------------------------------------------------
+
+NEAR_PERIOD = 3e-6
+NEAR_LATCH  = 2.8e-6
+NEAR        = ["near", "--period", "3u", "--latch", "2.8u", "--vdd", "1.8"]
+NEAR_INPUTS = [transition + side
+               for transition in (31.5, 15.5, 47.5, 7.5, 23.5, 39.5, 55.5)
+               for side in (-0.02, 0.02) for start in (0, 63)]
+NEAREST     = [round(value) for value in NEAR_INPUTS]
+NEAR_FIGURES = [
+    "far_codes", "far_input_lsb", "far_distance_lsb", "late_edges",
+    "late_edges_input_lsb", "gate_settling_mv", "gate_settling_input_lsb",
+    "vbn_excursion_mv", "vbn_input_lsb", "vcn_excursion_mv", "vcn_input_lsb",
+    "vcp_excursion_mv", "vcp_input_lsb",
+]
+
+# gate moves 1 mV and 4 mV inside the window, 30 mV well before it
+NEAR_GATE_MOVES = [(3, 2.65e-6, 0.001), (5, 0.5e-6, 0.030), (10, 2.65e-6, 0.004)]
+
+
+def near_table(codes, late=()):
+    """Convert table at the near timing, with (case, lead) pulses inverting D4."""
+    columns = convert_table(codes, NEAR_PERIOD, NEAR_LATCH, gate_moves=NEAR_GATE_MOVES)
+    time = columns["time"]
+    for case, lead in late:
+        start = case * NEAR_PERIOD + NEAR_LATCH - lead
+        inside = (time >= start) & (time < start + 30e-9)
+        columns["d4"] = np.where(inside, VDD - columns["d4"], columns["d4"])
+    return columns
+
+
+def write_near(folder, codes, late=(), names=None):
+    columns = near_table(codes, late)
+    names = names or list(columns)
+    return write_table(folder / "near.dat", names, [columns[key] for key in names])
+
+
+def test_near_clean(tmp_path):
+    write_near(tmp_path, NEAREST)
+    values = figures(post(tmp_path, *NEAR))
+    assert list(values) == NEAR_FIGURES
+    assert values["far_codes"] == 0
+    assert values["far_input_lsb"] == -1
+    assert values["far_distance_lsb"] == pytest.approx(0.48, abs=1e-6)
+    assert values["late_edges"] == 0
+    assert values["late_edges_input_lsb"] == -1
+
+    # vbn drifts 100 V/s over 27 periods of 3 us
+    assert values["vbn_excursion_mv"] == pytest.approx(8.1, rel=1e-3)
+    assert values["gate_settling_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert values["gate_settling_input_lsb"] == pytest.approx(47.52)
+    assert values["vcn_excursion_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert values["vcn_input_lsb"] == pytest.approx(15.52)
+    assert values["vcp_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_near_codes_within_one_lsb(tmp_path):
+    # each input read on the far side of its transition is still within 1 LSB
+    codes = [round(value + 0.5) if value % 1 < 0.5 else round(value - 0.5)
+             for value in NEAR_INPUTS]
+    write_near(tmp_path, codes)
+    values = figures(post(tmp_path, *NEAR))
+    assert values["far_codes"] == 0
+    assert values["far_input_lsb"] == -1
+    assert values["far_distance_lsb"] == pytest.approx(0.52, abs=1e-6)
+
+
+def test_near_far_codes_worst_in_either_order(tmp_path):
+    # case 1 (31.48) reads 30, case 5 (15.48) reads 17, case 10 (47.52) reads 43
+    codes = list(NEAREST)
+    codes[1], codes[5], codes[10] = 30, 17, 43
+    write_near(tmp_path, codes)
+    values = figures(post(tmp_path, *NEAR))
+    assert values["far_codes"] == 3
+    assert values["far_input_lsb"] == pytest.approx(47.52)
+    assert values["far_distance_lsb"] == pytest.approx(4.52, abs=1e-6)
+
+    # case 5 now reads 20, case 10 reads 46
+    codes[5], codes[10] = 20, 46
+    write_near(tmp_path, codes)
+    values = figures(post(tmp_path, *NEAR))
+    assert values["far_codes"] == 3
+    assert values["far_input_lsb"] == pytest.approx(15.48)
+    assert values["far_distance_lsb"] == pytest.approx(4.52, abs=1e-6)
+
+
+def test_near_late_edges_most_in_either_order(tmp_path):
+    # two edges on case 4, four on case 9, and a pulse on case 14 before the window
+    late = [(4, 0.25e-6), (9, 0.25e-6), (9, 0.19e-6), (14, 0.4e-6)]
+    write_near(tmp_path, NEAREST, late)
+    values = figures(post(tmp_path, *NEAR))
+    assert values["late_edges"] == 6
+    assert values["late_edges_input_lsb"] == pytest.approx(47.48)
+    assert values["far_codes"] == 0
+
+    late = [(4, 0.25e-6), (4, 0.19e-6), (9, 0.25e-6), (14, 0.4e-6)]
+    write_near(tmp_path, NEAREST, late)
+    values = figures(post(tmp_path, *NEAR))
+    assert values["late_edges"] == 6
+    assert values["late_edges_input_lsb"] == pytest.approx(15.48)
+
+
+def test_near_offset_skips_lead_in(tmp_path):
+    write_near(tmp_path, [32, 32] + NEAREST)
+    values = figures(post(tmp_path, *NEAR, "--offset", "6u"))
+    assert values["far_codes"] == 0
+
+    # without the offset each case reads the code of the case two before,
+    # which is far off for the first two cases of every later transition
+    values = figures(post(tmp_path, *NEAR))
+    assert values["far_codes"] == 12
+
+
+def test_near_stimulus_matches_post():
+    text = (ROOT / "benches" / "near_steps.inc").read_text()
+    corners = np.array([[float(token) for token in line[1:].split()]
+                        for line in text.splitlines()
+                        if line.startswith("+ ") and line.strip() != "+ )"])
+    cases = np.arange(len(NEAR_INPUTS)) * NEAR_PERIOD + 6e-6
+    targets = np.interp(cases + NEAR_LATCH, corners[:, 0], corners[:, 1]) / 0.5e-6
+    starts = np.interp(cases + 0.9e-6, corners[:, 0], corners[:, 1]) / 0.5e-6
+    assert targets == pytest.approx(NEAR_INPUTS, abs=1e-9)
+    assert starts == pytest.approx([0, 63] * (len(NEAR_INPUTS) // 2), abs=1e-9)
+
+    # the step to the target comes 1.8 us before the latch
+    assert np.interp(cases + 0.99e-6, corners[:, 0], corners[:, 1]) / 0.5e-6 \
+        == pytest.approx(starts, abs=1e-9)
+
+
+def test_near_failures(tmp_path):
+    failure(post(tmp_path, *NEAR), "no such data file")
+    write_convert(tmp_path, NEAREST, period=NEAR_PERIOD, latch=NEAR_LATCH,
+                  gate_moves=NEAR_GATE_MOVES)
+    failure(post(tmp_path, *NEAR), "near.dat")
+
+    names = ["time"] + CODES + DECISIONS[:-1] + ["vbn", "vcn", "vcp", "gate"]
+    write_near(tmp_path, NEAREST, names=names)
+    failure(post(tmp_path, *NEAR), "no column 'd0'")
+
+    path = write_near(tmp_path, NEAREST)
+    failure(post(tmp_path, "near", "--period", "3u", "--latch", "3u", "--vdd", "1.8"),
+            "--latch")
+
+    # data shorter than the cases
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) - 400]) + "\n")
+    failure(post(tmp_path, *NEAR), "outside the data")
+
+    lines[200] = lines[200].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    failure(post(tmp_path, *NEAR), "is not a number")
+
+    # a code bit at mid-supply at a read
+    columns = near_table(NEAREST)
+    read = 20 * NEAR_PERIOD + NEAR_LATCH + 0.1e-6
+    columns["code3"][np.abs(columns["time"] - read) < 50e-9] = 0.9
+    write_table(tmp_path / "near.dat", list(columns), list(columns.values()))
+    failure(post(tmp_path, *NEAR), "CODE3")

@@ -25,6 +25,7 @@ MID_SCALE        = 32
 CLOCK_TO_OUT     = 0.1e-6   # s, latch edge to valid register output
 GATE_LEAD        = 0.2e-6   # s, settling window of VG before each latch edge
 DECISION_LEAD    = 0.3e-6   # s, window before each latch edge that must hold no decision edge
+EDGE_GUARD       = 2e-9     # s, the clock edge itself, which kicks the supply, ends the window
 SWEEP        = "i-sweep"
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -122,7 +123,9 @@ def conversion_figures(inputs, codes, table, edges, vdd):
     figures.append(("late_edges", int(late.sum())))
     figures.append(("late_edges_input_lsb", inputs[int(np.argmax(late))] if late.any() else -1))
 
-    moves = window_moves(time, table["gate"], edges, GATE_LEAD)
+    # The clock edge starts 0.5 ns before the latch time and kicks VG through
+    # the supply, after the decisions are already held, so it is left out.
+    moves = window_moves(time, table["gate"], edges - EDGE_GUARD, GATE_LEAD)
     figures.append(("gate_settling_mv", 1e3 * float(moves.max())))
     figures.append(("gate_settling_input_lsb", inputs[int(np.argmax(moves))]))
 
@@ -135,6 +138,55 @@ def conversion_figures(inputs, codes, table, edges, vdd):
 
 def convert_fast(options):
     return convert(options, "convert_fast.dat")
+
+
+# near bench cases, in the order of benches/near_steps.inc
+NEAR_TRANSITIONS = (31.5, 15.5, 47.5, 7.5, 23.5, 39.5, 55.5)
+NEAR_SIDE        = 0.02     # LSB either side of a transition
+NEAR_STARTS      = (0, 63)
+FAR_DISTANCE     = 1.0      # LSB, a code farther than this from its input is far off
+
+
+def near_inputs():
+    """Fractional inputs in bench order, each reached from 0 and then from 63."""
+    inputs = []
+    for transition in NEAR_TRANSITIONS:
+        for side in (-NEAR_SIDE, NEAR_SIDE):
+            inputs += [transition + side] * len(NEAR_STARTS)
+    return inputs
+
+
+def near(options):
+    check_timing(options)
+    vdd = supply(options)
+    columns = ["time"] + CODE_COLUMNS + DECISION_COLUMNS + BIAS_COLUMNS + ["gate"]
+    table = read_table(data_dir() / "near.dat", columns)
+
+    inputs = near_inputs()
+    edges = options.offset + np.arange(len(inputs)) * options.period + options.latch
+    codes = read_codes(table, edges, vdd)
+    print("codes read: " + " ".join(str(code) for code in codes))
+
+    distance = np.abs(np.array(codes) - np.array(inputs))
+    worst = int(np.argmax(distance))
+    far = int(np.count_nonzero(distance > FAR_DISTANCE))
+    figures = [
+        ("far_codes",        far),
+        ("far_input_lsb",    inputs[worst] if far else -1),
+        ("far_distance_lsb", float(distance[worst])),
+    ]
+
+    # conversion_figures takes integer inputs and codes, so it is given case
+    # numbers for both, and the case named by each monitor is turned back
+    # into its input. Its own code figures are then zero and are dropped.
+    cases = list(range(len(inputs)))
+    for name, value in conversion_figures(cases, cases, table, edges, vdd):
+        if name in ("code_errors", "worst_input_lsb", "worst_distance_lsb"):
+            continue
+        if name.endswith("_input_lsb"):
+            value = inputs[value] if value >= 0 else -1
+        figures.append((name, value))
+    return figures
 
 
 def ripple(options):
@@ -265,6 +317,10 @@ def parser():
         command = bench(name, run, f"code sweep from {name}.dat")
         timing(command)
         vdd(command)
+
+    command = bench("near", near, "codes either side of the major transitions")
+    timing(command)
+    vdd(command)
 
     command = bench("ripple", ripple, "codes at mid-scale with supply ripple")
     timing(command)

@@ -1,0 +1,48 @@
+* Yelquant near-threshold bench
+* ---------------------------------------------------------------------------
+* near.sp  Inputs either side of the major transitions
+* ---------------------------------------------------------------------------
+.options num_threads=1
+.include spice/yelquant_core.spice
+.include spice/yelquant.spice
+.include build/logic/yelquant_register.spice
+.include benches/rig.inc
+.include benches/near_steps.inc
+
+* each case holds its start code for 1 us, so the latch comes 1.8 us after
+* the step to the target
+.param period=3u latch=2.8u start=6u
+
+vsupply  VSUP 0 {vdd}
+iref     VSUP IREF dc 10u
+
+* latch edges at latch + n period, so reset is out before the first step
+vclock   CLKS 0 pulse(0 {vdd} {latch - 0.5n} 1n 1n {period / 2} {period})
+vreset   RST_N 0 pwl(0 0 1u 0 1.001u {vdd})
+
+.control
+save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
++ v(iref) v(xdut.xcore.vcn) v(xdut.xcore.vcp) v(xdut.xcore.vg)
+tran 20n 90u
+let code5 = v(code5)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+let d5 = v(xdut.d5)
+let d4 = v(xdut.d4)
+let d3 = v(xdut.d3)
+let d2 = v(xdut.d2)
+let d1 = v(xdut.d1)
+let d0 = v(xdut.d0)
+let vbn = v(iref)
+let vcn = v(xdut.xcore.vcn)
+let vcp = v(xdut.xcore.vcp)
+let gate = v(xdut.xcore.vg)
+set wr_singlescale
+set wr_vecnames
+wrdata near.dat code5 code4 code3 code2 code1 code0 d5 d4 d3 d2 d1 d0 vbn vcn vcp gate
+.endc
+.end
