@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * gain.sp  First and last transition currents from DC sweeps
 * ---------------------------------------------------------------------------
-.options num_threads=1
+.options num_threads=1 klu
 .include spice/yelquant_core.spice
 
 vsupply  VSUP 0 {vdd}

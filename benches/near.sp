@@ -2,7 +2,10 @@
 * ---------------------------------------------------------------------------
 * near.sp  Inputs either side of the major transitions
 * ---------------------------------------------------------------------------
-.options num_threads=1
+* A 20 ns time step in a quiet period once flipped both reset synchroniser
+* flops in the register, so steps are held to 10 ns and the trapezoidal method
+* is damped slightly. KLU shortens the runs on the extracted array.
+.options num_threads=1 xmu=0.45 klu
 .include spice/yelquant_core.spice
 .include spice/yelquant.spice
 .include build/logic/yelquant_register.spice
@@ -24,7 +27,7 @@ vreset   RST_N 0 pwl(0 0 1u 0 1.001u {vdd})
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 + v(iref) v(xdut.xcore.vcn) v(xdut.xcore.vcp) v(xdut.xcore.vg)
-tran 20n 90u
+tran 20n 90u 0 10n
 let code5 = v(code5)
 let code4 = v(code4)
 let code3 = v(code3)

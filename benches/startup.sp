@@ -2,7 +2,10 @@
 * ---------------------------------------------------------------------------
 * startup.sp  Codes from 60 to 80 us after the supply starts to rise
 * ---------------------------------------------------------------------------
-.options num_threads=1
+* A 20 ns time step in a quiet period once flipped both reset synchroniser
+* flops in the register, so steps are held to 10 ns and the trapezoidal method
+* is damped slightly. KLU shortens the runs on the extracted array.
+.options num_threads=1 xmu=0.45 klu
 .include spice/yelquant_core.spice
 .include spice/yelquant.spice
 .include build/logic/yelquant_register.spice
@@ -21,7 +24,7 @@ vreset   RST_N 0 pwl(0 0 12u 0 12.001u {vdd})
 
 .control
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20n 80.2u
+tran 20n 80.2u 0 10n
 let code5 = v(code5)
 let code4 = v(code4)
 let code3 = v(code3)

@@ -126,3 +126,82 @@ concerns.
        fall before VBN has charged (about 30 us).
      - calibration engine
      - not built; rule taken into its description and the datasheet
+
+3. Findings on the first cut
+----------------------------
+
+The first cut was reviewed by reading its netlists and the waveforms of its
+sign-off run. The table gives each finding, its severity, the fix that was
+built and what covers it now. The figures are from the runs named in the
+design failures record and in the sign-off report of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A rise of D5 at ss_cold moved VCN by 23 mV, VG by 9 mV and VBN by
+       3.8 mV, and the converter relaxed at the major transitions.
+     - high
+     - Each steered group has a cascode of its own and steers into the node
+       or into VDD, with DB from a third inverter. The common gate has its own
+       line VCG with 3.2 pF to VSS, and VCN has 1.6 pF. The dump line and its
+       cascode are gone.
+     - convert bench rows on late edges and VBN spread, and its printed VCN
+       and VCP spreads, at every corner
+   * - F2
+     - The copies read high against the array, -0.49 % to -0.92 % of gain.
+     - high
+     - Every cascode runs at the same width per unit, so every unit drain
+       sits at the same voltage, and the copies' cascodes run in weak
+       inversion.
+     - fullscale_gain, judged on the extracted array at every corner
+   * - F3
+     - VCP collapsed at ss_cold and the clamps left the window at ff_hot.
+     - high
+     - VCP from one LVT diode. The clamp gates come from replicas of the
+       clamps at a replica of the first inverter's trip point.
+     - window bench rows on both margins at every corner. The high margin at
+       ss_hot stays open, see the design failures record.
+   * - F4
+     - A late decision of a higher bit gave a far-off code.
+     - medium
+     - The complement buffer removes the half-off steering pairs that made
+       decisions relax. A bound on decision time and the register's
+       correction come with the logic.
+     - near bench rows at every corner
+   * - F5
+     - The convert row was not reproducible near its margins and its
+       monitors gated nothing.
+     - high
+     - The convert bench counts decision edges in the last 0.3 us, and
+       prints VG movement and the VBN, VCN and VCP spreads, each with the
+       input at its peak.
+     - rows convert_late_edges, convert_gate_settling and convert_vbn_spread
+   * - F6
+     - The loop bench saw only the follower loop.
+     - medium
+     - The loop through a comparator at its trip point is shown in transient.
+     - near bench late-edge row
+   * - F7
+     - Switching injection groups off kicked VBN during calibration.
+     - medium
+     - Unused injection units conduct into VDD through a PMOS switch, steered
+       like the weights.
+     - not simulated yet, since the calibration engine is not built
+   * - F8
+     - The leaf schematics could not be read.
+     - medium
+     - bias_gen, input_mirror, comparator and trim_dac are drawn by hand. The
+       array stays typed out, its groups placed by node.
+     - the schematics in xschem/
+   * - F9
+     - The gate netlister is hand-written.
+     - low
+     - Not changed yet. It comes with the logic.
+     - open

@@ -5,8 +5,12 @@
 Design failures
 ===============
 
-Each entry names the run that showed the failure. All are schematic runs of
-``signoff sim signoff/yelquant.toml BENCH --corner CORNER`` unless noted.
+Each entry names the run that showed the failure. Entries 1 to 8 are schematic
+runs of ``signoff sim signoff/yelquant.toml BENCH --corner CORNER``. From entry
+9 on, the runs were the same bench decks on the schematic leaves with each unit
+group of the array merged into one multiplied device, run by ngspice at the
+named corner while the design was tuned. That netlist is the schematic's, apart
+from mismatch, which those runs did not draw.
 
 1. Unit length out of the model range
 -------------------------------------
@@ -91,4 +95,116 @@ full scale read one LSB off. At ss_cold comparator 2 sits at zero overdrive for
 input 59 and toggles with the lower bits for the whole conversion, which points
 to a gain error of about +0.8% on the copies near full scale, and a few codes
 far from their input (28 read as 0, 32 read as 48) follow such toggling. The
-cause is not found yet and the row stays open.
+causes were found later and are entries 9 to 12.
+
+9. PMOS cascode line collapsed, clamps off the window
+-----------------------------------------------------
+
+An operating-point deck of the core showed VCP at 0.05 to 0.14 V at ss_cold,
+because two stacked LVT diodes left no room for the unit sink of their branch,
+so the input and copy cascodes ran in triode. VCP now comes from one LVT diode
+from VDD, whose overdrive sets the copies' drain-source voltage, with a MOS cap
+to VDD. A first try at 1/4 put VCP at 0.79 V at tt.
+
+10. Both clamps conducting at the trip point when hot
+-----------------------------------------------------
+
+With clamp gates set by diodes referenced to VCN and VCP, the convert bench at
+ss_hot read 33 codes one LSB low. A DC sweep of one comparator showed both
+clamps carrying 300 to 500 nA at the trip point (0.88 V), so the node needed
+more than 0.5 LSB to cross it. At 125 C a clamp needs about 0.3 V to go from
+16 uA to 20 nA, and the window between the cascode edges is only about 0.5 V at
+1.62 V. The clamp gates now come from replicas of the clamps whose sources sit
+at a replica of the first inverter's trip point, each carrying 62 nA. The two
+clamps then leak equal and opposite currents at the trip point at every corner
+(offset 6 to 34 nA in the window bench), and wide clamps (12/1 and 24/1) reach
+16 uA within about 0.3 V.
+
+11. Steering switches both off while a node hovers
+--------------------------------------------------
+
+The convert bench at ss_cold read input 31 (after 33) as 39, with 102 decision
+edges in the last 0.3 us and VCN moving 14 mV and VBN 3.6 mV at the latch
+edges. DB was the first inverter's output, which lingers near mid-rail while the
+node hovers at the trip point, so both switches of a steered pair were half off,
+the group cascode and its units fell out of saturation, and their charge moved
+VCN and VBN. This is the loop of review finding F1. A third inverter now drives
+DB from D, so a pair is never off for more than an edge, and VCN has 1.6 pF.
+The same bench then gave no late edge and VBN and VCN spreads of 0.02 to
+0.03 mV and 0.06 to 0.15 mV at all four corners.
+
+12. Group cascode starved by its switch at 1.62 V and 125 C
+----------------------------------------------------------
+
+An operating point at ss_hot with node 0 at mid-window and every weight steered
+in showed the 64-unit group cascode with 43 mV across it: the 1/0.5 nfet_01v8
+switch, acting as a follower from VDD, held the cascode drain at 0.55 V. The
+switches are now nfet_01v8_lvt, 1, 2 or 4 um wide by group size, which leaves
+the group cascode 0.16 V at the low clamp level at ss_hot (window bench).
+
+13. Supply power over the limit after the injection units moved to VDD
+--------------------------------------------------------------------
+
+Steering the unused injection units into VDD (review finding F7) adds 15.75 uA,
+and the power bench read 612.9 uW at tt against 600 uW. The follower sink went
+from 100 uA to 80 uA, which gave 581.8 uW. The loop bench still gives at least
+54.7 degrees (ff_hot, 32 uA).
+
+14. Supply ripple reading one LSB high
+--------------------------------------
+
+The ripple bench at tt read 33 at two of sixteen phases. A transient of the
+mirror and array with the nodes held showed node 0's net current swinging by
+0.29 LSB, from the copies' gate moving 1.5 mV against VDD, the PMOS mirror gate
+PB rippling 2.4 mV, which moved every bias current, and VCG rippling 1.6 mV,
+which drives current through the 2 pF on the pin. PB now has 0.8 pF to VDD and
+VCG 3.2 pF to VSS, and the clamp lines have MIM caps to the trip replica. With
+the final sizes of entries 15 to 17 the ripple bench reads 32 at all sixteen
+phases.
+
+15. Copy gain spread over its budget
+------------------------------------
+
+The 40-sample mismatch bench gave a sigma of 0.104 % for copy 3 and 0.100 % for
+copy 2 against the mean copy, with 13.7/11 copies. The copies and the input
+device are now 15/12 (1800 um2 in ten fingers), which keeps the overdrive and
+scales the spread by about 0.91.
+
+16. High clamp above the copy cascode edge at 1.62 V and 125 C
+-------------------------------------------------------------
+
+The window bench puts the high clamp's 16 uA level above the point where copy 5's
+current at full-scale input starts to move. Three attempts were recorded, with
+their high margins at tt, ss_cold, ss_hot and ff_hot:
+
+- VCP diode 1/2.5 with 40/0.5 cascodes: -50, -34, -99 and -74 mV, because the
+  copies themselves then leave saturation.
+- VCP diode 1/3 with 80/0.5 cascodes: 43, 40, -77 and -1 mV.
+- The same with the first inverter's NMOS at L = 1.5 um, which lowers the trip
+  point by about 40 mV: 74, 50, -45 and 49 mV.
+
+At 1.62 V and 125 C the copies and their cascodes together leave about 0.5 V
+under VDD, and the clamps need about 0.6 V around the trip point, so the row
+stays open at ss_hot with its best figure. The copy is still saturated there,
+and the convert bench shows no late edge and VCP moving 0.16 mV at ss_hot.
+
+17. Register synchroniser flipped in a quiet period
+--------------------------------------------------
+
+The convert bench at tt, and once at ff_hot, read two successive codes as 0.
+Saving the register nodes showed both synchroniser flops falling from VDD to 0
+within one 20 ns time step, 0.6 us after a clock edge, with RST_N, VDD and the
+clock steady, while the code flops' outputs rang in sign from one step to the
+next. The same deck with Gear integration read every code but took twice as
+long. Damping the trapezoidal method (``xmu=0.45``) alone did not cure the tt
+case. Holding the time step to 10 ns did, at no cost in run time, so the
+transient benches of the whole converter now set both.
+
+18. Gate settling monitor caught the clock edge
+-----------------------------------------------
+
+The convert bench at ff_hot gave 0.59 mV of VG movement in the last 0.2 us
+before a latch, where VG had settled to 10 uV by 0.5 us into the conversion.
+The clock edge, which starts 0.5 ns before the latch time, kicks the supply and
+VG after the decisions are held. The window now ends 2 ns before the latch
+time, which gives 0.03 mV at ff_hot.

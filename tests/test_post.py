@@ -434,13 +434,13 @@ def test_gain_failures(tmp_path):
 # Near-threshold bench
 # ---------------------------------------------------------------------------
 
-NEAR_PERIOD = 3e-6
-NEAR_LATCH  = 2.8e-6
-NEAR        = ["near", "--period", "3u", "--latch", "2.8u", "--vdd", "1.8"]
-NEAR_INPUTS = [transition + side
-               for transition in (31.5, 15.5, 47.5, 7.5, 23.5, 39.5, 55.5)
-               for side in (-0.02, 0.02) for start in (0, 63)]
-NEAREST     = [round(value) for value in NEAR_INPUTS]
+NEAR_PERIOD  = 3e-6
+NEAR_LATCH   = 2.8e-6
+NEAR         = ["near", "--period", "3u", "--latch", "2.8u", "--vdd", "1.8"]
+NEAR_INPUTS  = [transition + side
+                for transition in (31.5, 15.5, 47.5, 7.5, 23.5, 39.5, 55.5)
+                for side in (-0.02, 0.02) for start in (0, 63)]
+NEAREST      = [round(value) for value in NEAR_INPUTS]
 NEAR_FIGURES = [
     "far_codes", "far_input_lsb", "far_distance_lsb", "late_edges",
     "late_edges_input_lsb", "gate_settling_mv", "gate_settling_input_lsb",
@@ -545,20 +545,22 @@ def test_near_offset_skips_lead_in(tmp_path):
     assert values["far_codes"] == 12
 
 
-def test_near_stimulus_matches_post():
+def test_near_stimulus_matches_cases():
     text = (ROOT / "benches" / "near_steps.inc").read_text()
     corners = np.array([[float(token) for token in line[1:].split()]
                         for line in text.splitlines()
                         if line.startswith("+ ") and line.strip() != "+ )"])
-    cases = np.arange(len(NEAR_INPUTS)) * NEAR_PERIOD + 6e-6
-    targets = np.interp(cases + NEAR_LATCH, corners[:, 0], corners[:, 1]) / 0.5e-6
-    starts = np.interp(cases + 0.9e-6, corners[:, 0], corners[:, 1]) / 0.5e-6
-    assert targets == pytest.approx(NEAR_INPUTS, abs=1e-9)
-    assert starts == pytest.approx([0, 63] * (len(NEAR_INPUTS) // 2), abs=1e-9)
 
-    # the step to the target comes 1.8 us before the latch
-    assert np.interp(cases + 0.99e-6, corners[:, 0], corners[:, 1]) / 0.5e-6 \
-        == pytest.approx(starts, abs=1e-9)
+    def input_lsb(times):
+        return np.interp(times, corners[:, 0], corners[:, 1]) / 0.5e-6
+
+    # start code until 1 us into each case, the target from then to the latch
+    cases = np.arange(len(NEAR_INPUTS)) * NEAR_PERIOD + 6e-6
+    starts = [0, 63] * (len(NEAR_INPUTS) // 2)
+    assert input_lsb(cases + 0.1e-6) == pytest.approx(starts, abs=1e-9)
+    assert input_lsb(cases + 0.99e-6) == pytest.approx(starts, abs=1e-9)
+    assert input_lsb(cases + 1.1e-6) == pytest.approx(NEAR_INPUTS, abs=1e-9)
+    assert input_lsb(cases + NEAR_LATCH) == pytest.approx(NEAR_INPUTS, abs=1e-9)
 
 
 def test_near_failures(tmp_path):
