@@ -41,9 +41,9 @@ include layout/Makefile.inc
 # Bench stimulus
 # ---------------------------------------------------------------------------
 
-stimulus: benches/convert_steps.inc benches/convert_fast_steps.inc
+stimulus: benches/convert_steps.inc benches/convert_fast_steps.inc benches/near_steps.inc
 
-benches/convert_steps.inc benches/convert_fast_steps.inc &: benches/steps.py
+benches/convert_steps.inc benches/convert_fast_steps.inc benches/near_steps.inc &: benches/steps.py
 	$(PYTHON) benches/steps.py
 
 # ---------------------------------------------------------------------------

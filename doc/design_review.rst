@@ -205,3 +205,70 @@ design failures record and in the sign-off report of this revision.
      - low
      - Not changed yet. It comes with the logic.
      - open
+
+4. Review of the changed plan
+-----------------------------
+
+The changes built for the first-cut findings (group cascodes steering into the
+node or into VDD, trip-referenced clamps with a replica of the first inverter,
+the complement buffer, the new bias lines and copy sizes) were written up as an
+amendment to the plan and given to one more reviewer with only the
+specification and the plan. The reviewer worked single devices and small
+blocks in ngspice, with ideal sources where the amendment left a part unsized,
+after the changes were built. The table gives each finding and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - The budget of 300 uA leaves out the injection units now dumped into
+       VDD (15.75 uA), the low clamps' deficit currents (14.3 uA) and the
+       first inverters' standing current (21.3 uA), about 0.61 mW.
+     - high
+     - None needed on the circuit: the power bench simulates every one of
+       those currents and reads 585.6 uW at tt. The margin is 2.4 %.
+       Longer first inverters would save about 16 uA.
+     - supply_power
+   * - A2
+     - The high clamp replica's unit stack has no headroom when cold (VBH
+       0.03 to 0.07 V at ss_cold), so the clamp leakages at the trip point
+       no longer cancel: -63 to +24 nA over the corners.
+     - medium
+     - Tying the clamp n-wells to their sources was tried. It cured the cold
+       case but raised the offset at ff_hot to 110 nA and cut the high
+       margins, so it was not kept. The offset is at most 34 nA (0.07 LSB)
+       in the window bench and is removed by calibration.
+     - window bench, printed offset_na at every corner
+   * - A3
+     - A 0.25 um cascode for the one-unit injection group cannot be built.
+     - medium
+     - Already drawn as 0.42/0.84, the same width per length.
+     - array DRC and LVS
+   * - A4
+     - The window bench looks at 33 uA through a node cascode, which no
+       longer occurs, and misses the group cascodes and switches.
+     - medium
+     - The bench steers every weight into node 0, so 31 of its 33 uA flow
+       through the group cascodes and switches, and it prints the group
+       cascode's drain-source voltage at the low clamp level.
+     - window bench, group_cascode_vds_v
+   * - A5
+     - Decisions kick VBH and VBL through the clamp gates, 42 and 85 mV with
+       0.5 pF, and node 0 crosses its trip point for 12 to 18 ns at ss_cold.
+     - low
+     - The tracking caps are now 5 pF each.
+     - convert and near benches, late-edge rows
+   * - A6
+     - Mismatch of the first inverter against its replica becomes a clamp
+       offset of about 0.08 to 0.10 LSB sigma, which the budget omits.
+     - low
+     - Not changed. Calibration removes it, and the trim range covers about
+       4 sigma of the base offset with it.
+     - mc_comparator bench (trip current sigma 0.064 to 0.084 LSB before this
+       change)

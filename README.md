@@ -13,12 +13,18 @@ register latches it 1.8 us after each input step.
 
 The input current enters through a common-gate NMOS, so the pin stays near
 0.4 V against VSS. The input device and the six copies share one gate, which
-an NMOS source follower drives from the input node. The follower's 100 uA and
-its low output resistance keep the gate pole above the loop crossover over the
-whole input range. The input node's capacitor is tied to VDD and the follower
-sits in its own p-well, so the gate follows supply ripple and the copies do
-not. Every comparison node is clamped inside its accurate window, so units,
-cascodes and copies stay saturated in both decision states.
+an NMOS source follower drives from the input node. The input node's
+capacitor is tied to VDD and the follower sits in its own p-well, so the gate
+follows supply ripple and the copies do not.
+
+Each steered weight group has a cascode of its own above its units and steers
+its current either into its comparison node or straight into VDD, so the unit
+drains stay put whichever way the group is steered. Every cascode runs at the
+same width per unit, so every unit drain sits at the same voltage. Each
+comparison node is held by two clamps whose gates come from replicas of the
+clamps sitting at a replica of the first inverter's trip point. At the trip
+point the two clamps leak the same 62 nA in opposite directions at every
+corner, and they hold the node within about 0.3 V of it.
 
 ## 1. Block diagram
 
@@ -27,23 +33,26 @@ IIN ──[CAL switch]──┬── input_mirror ── copy k (x6) ──► 
                     │   follower-driven gate,  │                    fixed + bias + steered weights
                     │   six cascoded copies    │               ◄── trim_dac k (TRIM k)
                     └◄─ injection units        ▼
-IREF ─► reference units ─ VBN ─► bias_gen    comparator k (clamps, two inverters) ─► D k, DB k
+IREF ─► reference units ─ VBN ─► bias_gen    comparator k (clamps, two inverters, DB buffer) ─► D k, DB k
                                               D k, DB k ─► steering of nodes 0 .. k-1
                                               D[5:0] ─► output register ─► CODE[5:0]
 ```
 
-The five analog leaves are xschem schematics, each typed out from its device
-table (`xschem/NAME.devices`, with the reason for every size) by
-`xschem/draw.py`. The levels above them are hand-written SPICE. The output
-register is SystemVerilog, synthesised by Yosys onto sky130_fd_sc_hd and
-simulated with the PDK's cell netlists.
+Four analog leaves are xschem schematics drawn by hand, with the reason for
+every size beside its device. The threshold array is a regular structure, so
+its schematic is typed out from its device table (`xschem/threshold_array.devices`)
+by `xschem/draw.py`, one vector instance per unit group, and its layout is
+drawn from the same table by the Magic script `layout/threshold_array.tcl`.
+The levels above the leaves are hand-written SPICE. The output register is
+SystemVerilog, synthesised by Yosys onto sky130_fd_sc_hd and simulated with
+the PDK's cell netlists.
 
 | Block | Source | Function |
 |---|---|---|
-| bias_gen | `xschem/bias_gen.sch` | cascode, clamp and follower biases from VBN |
+| bias_gen | `xschem/bias_gen.sch` | cascode, common-gate, clamp and follower biases from VBN |
 | input_mirror | `xschem/input_mirror.sch` | input loop, input isolation, six cascoded PMOS copies |
-| threshold_array | `xschem/threshold_array.sch` | 789 half-LSB units, steering pairs, dump, injection groups |
-| comparator | `xschem/comparator.sch` | node clamps and two-inverter gain stage |
+| threshold_array | `xschem/threshold_array.sch`, `layout/threshold_array.tcl` | 789 half-LSB units, group cascodes, steering pairs, injection groups |
+| comparator | `xschem/comparator.sch` | node clamps, two-inverter gain stage, complement buffer |
 | trim_dac | `xschem/trim_dac.sch` | 4-bit offset-binary sink at a node's cascode source |
 | yelquant_core | `spice/yelquant_core.spice` | analog core with estimated wire loads |
 | yelquant | `spice/yelquant.spice` | core with the output register |
