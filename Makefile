@@ -36,6 +36,7 @@ build/xschem/%.spice: xschem/%.sch
 
 include logic/Makefile.inc
 include layout/Makefile.inc
+include crossings/Makefile.inc
 
 # ---------------------------------------------------------------------------
 # Bench stimulus

@@ -1,9 +1,9 @@
-* Threshold array alone: node 0 span from no weights to all weights
+* Yelquant threshold array bench
 * ---------------------------------------------------------------------------
-* array.sp  Two operating points of the extracted array, every node held at
-* half the supply. The span of node 0 (bits 5 to 1, 124 half-LSB units)
-* against 62 LSB of the reference (IREF / 20 an LSB).
+* array.sp  Span of node 0 on the extracted array
 * ---------------------------------------------------------------------------
+* Every node is held at half the supply. The span is node 0 with bits 5 to 1
+* steered in less node 0 with none, against 62 LSB of the reference.
 .options num_threads=1 klu
 
 vsupply  VDD 0 {vdd}

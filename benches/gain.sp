@@ -26,13 +26,16 @@ xdut VDD VSS IIN IREF D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0
 set wr_singlescale
 set wr_vecnames
 
+* Steps of 10 nA and 20 nA, read between points, resolve the span to about
+* 0.03 % against the 4 % row and keep the runs short on the extracted array.
+
 * first transition, 0 to 1, near 0.25 uA, with room for offset
-dc iin_dc 0.01u 0.65u 5n
+dc iin_dc 0.01u 0.65u 10n
 let d0 = v(d0)
 wrdata gain_low.dat d0
 
 * last transition, 62 to 63, near 31.25 uA, with room for gain error
-dc iin_dc 30.65u 31.85u 10n
+dc iin_dc 30.65u 31.85u 20n
 let d0 = v(d0)
 let d1 = v(d1)
 let d2 = v(d2)

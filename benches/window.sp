@@ -49,7 +49,7 @@ xcomp    VDD VSS N VBL VBH D DB comparator
 
 .control
 * clamp levels and trip point of the comparator alone
-dc vnode 0.2 1.8 1m
+dc vnode 0.2 1.8 2m
 let iclamp = -i(vnode)
 let half = v(vdd) / 2
 meas dc trip_v when v(d)=half rise=1
@@ -62,10 +62,12 @@ set low_level = "$&low_clamp_v"
 set high_level = "$&high_clamp_v"
 
 * Edges are where a node's current has moved 0.1 % from its value in the
-* middle of the window, since that is where a threshold starts to move.
-dc vlow 0.1 1.2 2m
+* middle of the window (1.0 V for the node, 0.8 V for the copy), since that is
+* where a threshold starts to move. 4 mV steps, read between points, keep
+* each sweep under 300 points on the extracted array.
+dc vlow 0.1 1.2 4m
 let inode = i(vlow)
-let middle = inode[450]
+let middle = inode[225]
 let ratio = inode / middle
 let vds_node = v(n0) - v(s0)
 let vds_group = v(xarray.wk50) - v(xarray.ww50)
@@ -74,9 +76,9 @@ set low_edge = "$&node_cascode_edge_v"
 meas dc node_cascode_vds_v find vds_node at=$low_level
 meas dc group_cascode_vds_v find vds_group at=$low_level
 
-dc vhigh 0.7 1.9 2m
+dc vhigh 0.7 1.9 4m
 let icopy = -i(vhigh)
-let middle = icopy[50]
+let middle = icopy[25]
 let ratio = icopy / middle
 let vsd_copy_cascode = v(xmirror.na5) - v(out5)
 meas dc copy_cascode_edge_v when ratio=0.999 fall=1

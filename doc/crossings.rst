@@ -12,11 +12,9 @@ The four sign-off corners pair slow silicon with the low supply and fast
 silicon with the high supply. Each block's shortest testbench was also run at
 the crossings of the process, supply, temperature and passive ranges that
 those corners leave out. Every figure below comes from the schematic netlists
-of the leaves (no block is simulated from its layout), from the run
-``make crossings`` started on 2026-12-24 at 06:41 UTC on revision b78faaa,
-with four tracked files of the work tree modified at the time. The limits are
-the specification's rows in ``signoff/yelquant.limits.toml``, which
-``signoff sim`` judged at each crossing.
+of the leaves, since no block is simulated from its layout here. The limits
+are the specification's rows in ``signoff/yelquant.limits.toml``, which
+``signoff sim`` judged at each crossing. No mismatch is drawn.
 
 The crossings are listed in the next table. The ff crossings keep the low
 resistors and capacitors of ff_hot, and sf and fs use the typical ones.
@@ -74,14 +72,44 @@ resistors and capacitors of ff_hot, and sf and fs use the typical ones.
      - high
      - passives against fast transistors
 
+The figures come from three invocations of the ``crossings`` target on
+2026-12-24, listed in the next table. The leaves and the convert and gain
+testbenches changed with revision 60cb565 while run A was going on, so run A
+supplies only the conversions that are marked with it, and runs B and C
+repeated the rest on 60cb565. In runs B and C the work tree differed from
+60cb565 only in the Makefile's stimulus list and in two documents. The netlist
+checksums kept in every log agree across runs B and C and the conversions of
+run A that used 60cb565.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 16 24
+
+   * - Run
+     - Command
+     - Started (UTC)
+     - Leaves and testbenches
+   * - A
+     - ``make crossings``
+     - 06:41
+     - b78faaa with edits in progress, then 60cb565 from 07:17
+   * - B
+     - ``make crossings CROSSINGS="sf_cold ff_cold_high" CROSSING_BENCHES=convert CROSSINGS_JOBS=1``
+     - 07:48
+     - 60cb565
+   * - C
+     - ``make crossings CROSSING_BENCHES="loop mc_trim mc_comparator gain" CROSSINGS_JOBS=1``
+     - 07:53
+     - 60cb565
+
 2. Input loop
 -------------
 
-The loop bench opens the regulated-cascode input loop at the follower gate,
-with input_mirror and bias_gen at their own operating points, at 0.5 uA and
-32 uA of input. The table gives the phase margin and the crossover at full
-scale, from the schematic run ``make crossings`` of 2026-12-24. The row is
-loop_phase_margin (at least 45 degrees at both inputs).
+The loop testbench opens the regulated-cascode input loop at the follower
+gate, with input_mirror and bias_gen at their own operating points, at 0.5 uA
+and 32 uA of input. The next table gives the phase margin and the crossover at
+full scale, from the schematic in run C. The row is loop_phase_margin, at
+least 45 degrees at both inputs.
 
 .. list-table::
    :header-rows: 1
@@ -93,14 +121,14 @@ loop_phase_margin (at least 45 degrees at both inputs).
      - Crossover at 32 uA (MHz)
      - loop_phase_margin
    * - ss_cold
-     - 77.5
+     - 77.6
      - 65.2
      - 5.97
      - met
    * - ff_hot_low
      - 71.5
      - 54.6
-     - 3.57
+     - 3.58
      - met
    * - ff_cold_high
      - 67.0
@@ -134,14 +162,13 @@ at ff_hot_low and full scale.
 3. Trim DAC
 -----------
 
-The mc_trim bench steps the six trim DACs through their 16 codes, with bias_gen
-and the array's reference units in place and no mismatch, so the six DACs give
-the same figures. The table gives the mean step, the current at mid-code
-(1000b) and the step from code 7 to code 8, in LSB of the reference, from the
-schematic run ``make crossings`` of 2026-12-24. No row of the specification
-applies. The design values are a step of 1/16 LSB (0.0625 LSB) and one
-half-LSB unit (0.5 LSB) at mid-code, which completes each node's fixed
-threshold.
+The mc_trim testbench steps the six trim DACs through their 16 codes, with
+bias_gen and the array's reference units in place. Without mismatch the six
+DACs give the same figures. The next table gives the mean step, the current at
+mid-code (1000b) and the step from code 7 to code 8, in LSB of the reference,
+from the schematic in run C. No row of the specification applies. The design
+values are a step of 1/16 LSB (0.0625 LSB) and one half-LSB unit (0.5 LSB) at
+mid-code, which completes each node's fixed threshold.
 
 .. list-table::
    :header-rows: 1
@@ -180,21 +207,22 @@ threshold.
      - 0.5019
      - 0.0884
 
-The step stays within 2.5% of 1/16 LSB. The step from code 7 to code 8 is
-1.24 to 1.45 times the mean step, largest at the hot crossings. The start-up
-search then leaves up to 0.044 LSB next to mid-code, against the 1/32 LSB
-residual that the accuracy budget assumes. The passives do not move the DAC,
-since ss_cold and ss_cold_rc_low agree to every printed digit.
+The mean step stays within 2.5% of 1/16 LSB at every crossing. The step from
+code 7 to code 8 is 1.24 to 1.45 times the mean step, largest at the hot
+crossings. A trip point that falls in that step is left with up to 0.044 LSB
+after the start-up search, against the 1/32 LSB residual of the accuracy
+budget. The passives do not move the DAC (ss_cold and ss_cold_rc_low agree to
+every printed digit).
 
 4. Comparator
 -------------
 
-The mc_comparator bench sweeps one current into all six comparison nodes, with
-the clamps biased from bias_gen and no mismatch, so the six comparators trip
-together. The table gives the current at which the decision rises, from the
-schematic run ``make crossings`` of 2026-12-24. No row of the specification
-applies. The start-up calibration can remove a trip current that lies within
-the trim range of -0.5 LSB to +0.44 LSB.
+The mc_comparator testbench sweeps one current into all six comparison nodes,
+with the clamps biased from bias_gen. Without mismatch the six comparators
+trip together. The next table gives the current at which the decision rises,
+from the schematic in run C. No row of the specification applies. The
+start-up calibration can remove a trip current that lies within the trim range
+of -0.5 LSB to +0.44 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -233,26 +261,205 @@ the trim range of -0.5 LSB to +0.44 LSB.
      - 0.034
      - yes
 
-The largest offset is at sf_cold and takes about a quarter of the negative trim
-range. The passives do not move the trip current (ss_cold and ss_cold_rc_low
-agree).
+Every trip current lies well inside the trim range. The largest, -0.133 LSB at
+sf_cold, takes about a quarter of the negative range. The passives do not move
+the trip current (ss_cold and ss_cold_rc_low agree).
 
 5. Whole converter
 ------------------
 
-CONVERT
+The convert testbench applies every integer-LSB input once, in the order 0,
+63, 1, 62 and so on, and reads the register 1.8 us after each step, with the
+trims at mid-code. The next table gives the wrong codes, the decision edges in
+the last 0.3 us before a latch, the movement of the copies' gate (VG) in the
+last 0.2 us and the spread of VBN at the latch edges, from the schematic in
+the run named in each line. The row is codes_all_corners, no wrong code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 13 13 13 13 14
+
+   * - Crossing
+     - Run
+     - Wrong codes
+     - Late edges
+     - VG movement (mV)
+     - VBN spread (mV)
+     - codes_all_corners
+   * - ss_cold
+     - not run
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - ff_hot_low
+     - A, earlier testbench
+     - 0
+     - 0
+     - 0.012
+     - 0.034
+     - met
+   * - ff_cold_high
+     - B
+     - 1
+     - 0
+     - 0.001
+     - 0.029
+     - missed
+   * - sf_cold
+     - B
+     - 0
+     - 0
+     - 0.005
+     - 0.040
+     - met
+   * - fs_cold
+     - A
+     - 0
+     - 0
+     - 0.002
+     - 0.019
+     - met
+   * - ss_cold_rc_low
+     - A
+     - 0
+     - 0
+     - 0.001
+     - 0.023
+     - met
+   * - ff_hot_rc_high
+     - A
+     - 0
+     - 0
+     - 0.228
+     - 0.024
+     - met
+
+ff_cold_high misses codes_all_corners by one code. Input 35 was read as 0,
+although D5 to D0 held 35 (100011b) well before the latch and no decision
+edge fell inside the last 0.3 us. The register outputs changed 0.26 us after
+the latch edge of input 28, with no clock edge, and fell to 0 at 120.15 us.
+They stayed there through the next latch edge and read correctly from the one
+after. This is the symptom of the register synchroniser upset in
+``doc/failures.rst`` (Register synchroniser flipped in a quiet period), which
+the 10 ns time step removed at tt. The register nodes were not saved in this
+run, so the cause is not confirmed.
+
+Every other crossing that was run gives no wrong code and no decision edge
+inside the last 0.3 us. VG moves by at most 0.23 mV before a latch
+(ff_hot_rc_high) and VBN spreads by at most 0.04 mV. The ff_hot_low line comes from the convert testbench as it was before
+60cb565 (time step held to 20 ns instead of 10 ns, no KLU) and from the
+bias_gen with 16 um MIM capacitors on VBL and VBH in place of 50 um ones, and
+was not repeated on 60cb565. ss_cold was left to the sign-off runs of
+``signoff/yelquant.toml``, which judge this row there.
 
 6. Full-scale gain
 ------------------
 
-GAIN
+The gain testbench sweeps the input across the first and the last transition
+of the core, with threshold_array, trim_dac and comparator in place, and
+compares the span with 62 LSB of the reference. The next table gives both
+transition currents and the error, from the schematic in run C. The row is
+fullscale_gain, within 4%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Crossing
+     - T1 (uA)
+     - T63 (uA)
+     - Error (%)
+     - fullscale_gain
+   * - ff_hot_low
+     - 0.218
+     - 31.191
+     - -0.09
+     - met
+   * - ff_cold_high
+     - 0.218
+     - 31.157
+     - -0.20
+     - met
+   * - sf_cold, fs_cold, ss_cold_rc_low, ff_hot_rc_high
+     - not run
+     - n/a
+     - n/a
+     - n/a
+   * - ss_cold
+     - not run
+     - n/a
+     - n/a
+     - n/a
+
+The gain holds well inside its row at both crossings that were run. The gain
+testbench took 10 to 13 minutes a crossing, and run C was stopped after
+ff_cold_high, so the other five crossings were not run.
 
 7. Failures and open items
 --------------------------
 
-OPEN
+Only one row is missed at the crossings that were run. The next table lists
+it with every run that is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - codes_all_corners at ff_cold_high
+     - missed by one code (input 35 read as 0, decisions right), register
+       upset suspected, not mended
+   * - gain at sf_cold, fs_cold, ss_cold_rc_low, ff_hot_rc_high and ss_cold
+     - not run
+   * - convert at ss_cold
+     - not run here. ``signoff/pending`` lists codes_all_corners as missed
+       there in the sign-off run
+   * - convert at ff_hot_low
+     - run only with the convert testbench and bias_gen from before 60cb565
+   * - convert run time
+     - 14 to 22 minutes a crossing on 60cb565. With the earlier testbench,
+       ff_cold_high and sf_cold did not finish within 30 minutes in run A
 
 8. Running the crossings
 ------------------------
 
-RUNNING
+The crossings are run outside CI by the ``crossings`` target, which the top
+Makefile reads with the line ``include crossings/Makefile.inc``. It builds the
+netlists, the register and the stimulus, then runs every bench of
+``CROSSING_BENCHES`` at every crossing of ``CROSSINGS`` through
+``signoff sim crossings/crossings.toml BENCH --corner NAME --schematic
+--samples 0``, two at a time (``CROSSINGS_JOBS``). Any subset can be run again
+by setting those variables on the command line, and only the chosen runs are
+cleared first. ``crossings/crossings.toml`` is a configuration of kind models
+that includes the locked limits and adds the six new corners. It lies outside
+``signoff/``, so CI never runs it, and ``signoff validate`` and ``signoff
+lock`` both pass with it in place.
+
+The target writes the files below into ``build/crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - File
+     - Contents
+   * - ``CROSSING/BENCH.log``
+     - what the bench printed, the rows judged, the exit status, the start
+       time, the run time and the checksums of the netlists simulated
+   * - ``CROSSING/BENCH/``
+     - the folder of ``signoff sim``, with each deck, log and row table
+   * - ``figures.txt``
+     - every log in the folder, without the checksums
+   * - ``rows.md``
+     - every row that ``signoff sim`` judged, with its status
+   * - ``runs.txt``
+     - each invocation with its command, revision, start and wall time
+
+The target exits with an error when a run broke or missed a row, after writing
+everything else. ``make crossings-tables`` writes ``figures.txt`` and
+``rows.md`` again after an interrupted run. The convert and gain testbenches
+are allowed 90 minutes each, because a conversion at a cold crossing ran past
+the sign-off time-out of 30 minutes.

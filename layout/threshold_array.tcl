@@ -1,16 +1,8 @@
 # ---------------------------------------------------------------------------
-# threshold_array.tcl  Common-centroid unit array with its peripheral devices
+# threshold_array.tcl  Common-centroid unit array and its peripheral devices
 # ---------------------------------------------------------------------------
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/threshold_array.tcl
-# Writes build/layout/threshold_array.gds. Unit groups, peripheral devices,
-# their sizes and nets all come from xschem/threshold_array.devices.
-#
-# Plan: a grid of 2.0 x 31.15 um unit cells, five rows of places in a ring of
-# dummies (7 x 161 cells for 789 units), rows mirrored in pairs about a
-# channel of metal1 tracks, one track per group present; drains drop to their
-# track on li. The tracks join metal2 buses left of the array, which run down
-# into a crossbar of metal3 net tracks above one row of peripheral devices.
+# Unit groups, peripheral devices, sizes and nets are read from
+# xschem/threshold_array.devices, so the layout and the schematic cannot drift.
 
 drc off
 snap internal

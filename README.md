@@ -54,39 +54,65 @@ the PDK's cell netlists.
 | threshold_array | `xschem/threshold_array.sch`, `layout/threshold_array.tcl` | 789 half-LSB units, group cascodes, steering pairs, injection groups |
 | comparator | `xschem/comparator.sch` | node clamps, two-inverter gain stage, complement buffer |
 | trim_dac | `xschem/trim_dac.sch` | 4-bit offset-binary sink at a node's cascode source |
-| yelquant_core | `spice/yelquant_core.spice` | analog core with estimated wire loads |
+| yelquant_core | `spice/yelquant_core.spice` | analog core, with estimated loads on the wires outside the array |
 | yelquant | `spice/yelquant.spice` | core with the output register |
 | yelquant_register | `rtl/yelquant_register.sv` | output register with reset synchroniser |
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run
-`signoff run signoff/yelquant.toml` of this revision (report in
-`build/signoff/yelquant/report.json`). Every figure comes from the schematic
-netlists, since no block is drawn yet. Rows that are not met, and every part
-not built yet, are listed in `signoff/pending` with their reasons.
+The threshold array is drawn in Magic, and every bench of the converter
+simulates its extracted netlist with capacitance, beside the schematics of the
+other leaves. The figures below come from `signoff sim signoff/yelquant.toml
+BENCH --corner CORNER` runs of this revision on that extracted netlist, unless
+the table says otherwise. The sign-off run of CI judges every row at every
+corner again and prints its report. Rows that are not met, and every part not
+built yet, are listed in `signoff/pending` with their reasons.
 
 The next table lists every row of the specification with its figure.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | codes_typical | 0 wrong codes | 0 | tt | met |
-| codes_all_corners | 0 wrong codes | 0 at tt and ss_hot, 6 at ss_cold, 5 at ff_hot | all | missed |
-| supply_power | at most 600 uW | 556.6 uW | tt | met |
+| codes_all_corners | 0 wrong codes | 0 at every corner | all | met |
+| supply_power | at most 600 uW | 585.8 uW | tt | met |
 | supply_ripple | at most 1 LSB | 0 LSB | tt | met |
-| fullscale_gain | within 4% | -0.49% (tt) to -0.92% (ff_hot) | all | met on the schematic, array not drawn |
-| loop_phase_margin | at least 45 deg | 49.7 deg (ff_hot, 32 uA) to 83.5 deg | all, 0.5 and 32 uA | met |
+| fullscale_gain | within 4% | -0.08% (ff_hot) to -0.24% (ss_cold) | all | met |
+| loop_phase_margin | at least 45 deg | 55.8 deg (ff_hot, 32 uA) and above | all, 0.5 and 32 uA | met |
 | startup | 0 wrong codes | 0 | all | met |
-| codes_1msps (stretch) | 0 wrong codes | 0 at tt, 7 at ss_cold, 7 at ss_hot, 12 at ff_hot | all | missed |
+| codes_1msps (stretch) | 0 wrong codes | 0 at tt and ss_cold, 1 at ss_hot and ff_hot (merged schematic) | all | missed |
 | dnl_calibrated, inl_calibrated, dnl_uncalibrated | 0.5, 0.75, 0.5 LSB | not measured | tt, 40 samples | model not built |
 | model_agreement | at most 0.2 LSB | not measured | tt | model not built |
 | calibration_cycles, logic_failures, reset_unknowns | 128 cycles, 0, 0 | not measured | none | calibration engine not built |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not measured | none | flow not built |
 
-The convert bench also prints, at the latch edges, the spread of VBN and how
-far the copies' gate still moves in the last 0.2 us. At tt these are 0.24 mV
-and 0.28 mV. The planted fault (swapped gates of one steering pair) turns
-codes_typical from met to missed, as the fault check requires.
+The project adds rows of its own for the settling of each conversion, the
+comparison window and the matching budgets of the plan. They are given in the
+following table.
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| convert_late_edges | 0 edges | 0 | all | met |
+| convert_gate_settling | at most 0.5 mV | 0.012 mV (tt) to 0.23 mV (ff_hot) | all | met |
+| convert_vbn_spread | at most 0.5 mV | 0.18 to 0.21 mV | all | met |
+| near_far_codes | 0 codes | 0 | all | met |
+| near_late_edges | 0 edges | 0 | all | met |
+| window_low_margin | at least 0 mV | 46 mV (ss_hot) and above | all | met |
+| window_high_margin | at least 0 mV | -45.7 mV at ss_hot, 49 to 74 mV elsewhere (merged schematic) | all | missed at ss_hot |
+| copy0_gain_spread to copy5_gain_spread | sigma at most 0.1% | 0.091 to 0.098% | tt, 40 samples | met |
+| weight5_node1 to node4_unit_spread | sigma at most 0.6% | 0.51 to 0.55% | tt, 40 samples | met |
+| weight5_node0_unit_spread | sigma at most 0.6% | 0.70% | tt, 40 samples | missed |
+
+The figures at tt and ss_cold for codes, settling and the window's ss_hot
+margin come from runs of this revision. The other corners of convert, power,
+ripple, gain, loop and startup come from the sign-off run of the previous
+revision on the same extracted array, and the merged-schematic figures from
+runs with each unit group of the array merged into one device. The array's own
+configuration, `signoff/threshold_array.toml`, passes DRC, LVS and its span
+row (-0.15% on the extracted array). The planted faults (swapped gates of one
+steering pair, and a drain via shifted in the array layout) fail
+codes_typical and LVS, as the fault checks require. `doc/crossings.rst`
+records the runs at the crossings of the supply, temperature and process
+ranges.
 
 ## 3. Use
 
@@ -99,11 +125,17 @@ make convert
 make check
 ```
 
-Both need the tools of the machine image: ngspice, xschem, Yosys, the SKY130
-PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
-run whose last line is SIGNOFF PASS is signed off. `make check` installs the
-Python packages it needs (scipy and pytest) and prints `signoff/pending` at the
-end.
+Both need the tools of the machine image: ngspice, xschem, Magic, Netgen,
+Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a run whose last line is SIGNOFF PASS is signed off. `make check`
+installs the Python packages it needs (scipy and pytest) and prints
+`signoff/pending` at the end. It takes over an hour on 8 cores, because each
+long run on the extracted array takes 15 to 25 minutes.
+
+Three more targets are run by hand. `make layout` draws the array into
+`build/layout/threshold_array.gds`, `make layout-plot` redraws its picture in
+`doc/`, and `make crossings` runs each block's shortest benches at the
+crossings of the specification's ranges (several hours, outside CI).
 
 ## 4. Operating rules
 
@@ -120,3 +152,5 @@ The following rules apply to the calibration engine, which is not built yet.
 - `doc/design_review.rst` lists the faults found in the plan and what covers
   each one.
 - `doc/failures.rst` records each design failure met, with its cause and fix.
+- `doc/crossings.rst` gives the runs at the crossings of the supply,
+  temperature and process ranges.
