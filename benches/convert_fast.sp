@@ -5,7 +5,7 @@
 * A 20 ns time step in a quiet period once flipped both reset synchroniser
 * flops in the register, so steps are held to 10 ns and the trapezoidal method
 * is damped slightly. KLU shortens the runs on the extracted array.
-.options num_threads=1 xmu=0.45 klu
+.options num_threads=1 xmu=0.45 klu chgtol=1e-16
 .include spice/yelquant_core.spice
 .include spice/yelquant.spice
 .include build/logic/yelquant_register.spice

@@ -197,8 +197,18 @@ within one 20 ns time step, 0.6 us after a clock edge, with RST_N, VDD and the
 clock steady, while the code flops' outputs rang in sign from one step to the
 next. The same deck with Gear integration read every code but took twice as
 long. Damping the trapezoidal method (``xmu=0.45``) alone did not cure the tt
-case. Holding the time step to 10 ns did, at no cost in run time, so the
-transient benches of the whole converter now set both.
+case. Holding the time step to 10 ns cured it at tt, but the convert bench at
+ff 1.98 V and -40 C (``signoff sim crossings/crossings.toml convert --corner
+ff_cold_high --schematic``) still read input 35 as 0: the synchroniser flop
+fell from 1.98 V to 0.2 V in one 0.16 ns step with its clock high. Its nodes
+hold under 2 fC, below ngspice's default charge tolerance of 10 fC, so the
+step control never looked at them. The same run with ``chgtol=1e-16`` read
+every code and took 18 % longer, so every transient bench of the converter now
+sets it. The code flops' outputs still show one-point spikes while D changes,
+also with Gear integration, and the register alone driven by the recorded D
+and clock waveforms shows none, so they are taken as solver artefacts. They
+fall 0.2 to 0.7 us after a clock edge, away from the point where codes are
+read.
 
 18. Gate settling monitor caught the clock edge
 -----------------------------------------------
