@@ -342,9 +342,11 @@ edge fell inside the last 0.3 us. The register outputs changed 0.26 us after
 the latch edge of input 28, with no clock edge, and fell to 0 at 120.15 us.
 They stayed there through the next latch edge and read correctly from the one
 after. This is the symptom of the register synchroniser upset in
-``doc/failures.rst`` (Register synchroniser flipped in a quiet period), which
-the 10 ns time step removed at tt. The register nodes were not saved in this
-run, so the cause is not confirmed.
+the design failures record (Register synchroniser flipped in a quiet period),
+which the 10 ns time step removed at tt. A repeat of this run with the
+register nodes saved showed the synchroniser flop falling in one 0.16 ns step
+with its clock high. The same run with ``chgtol=1e-16``, which every transient
+bench now sets, read every code. The crossings were not run again with it.
 
 Every other crossing that was run gives no wrong code and no decision edge
 inside the last 0.3 us. VG moves by at most 0.23 mV before a latch

@@ -9,8 +9,9 @@ Each entry names the run that showed the failure. Entries 1 to 8 are schematic
 runs of ``signoff sim signoff/yelquant.toml BENCH --corner CORNER``. From entry
 9 on, the runs were the same bench decks on the schematic leaves with each unit
 group of the array merged into one multiplied device, run by ngspice at the
-named corner while the design was tuned. That netlist is the schematic's, apart
-from mismatch, which those runs did not draw.
+named corner while the design was tuned, unless the entry names another run.
+That netlist is the schematic's, apart from mismatch, which those runs did not
+draw.
 
 1. Unit length out of the model range
 -------------------------------------
@@ -200,15 +201,16 @@ long. Damping the trapezoidal method (``xmu=0.45``) alone did not cure the tt
 case. Holding the time step to 10 ns cured it at tt, but the convert bench at
 ff 1.98 V and -40 C (``signoff sim crossings/crossings.toml convert --corner
 ff_cold_high --schematic``) still read input 35 as 0: the synchroniser flop
-fell from 1.98 V to 0.2 V in one 0.16 ns step with its clock high. Its nodes
-hold under 2 fC, below ngspice's default charge tolerance of 10 fC, so the
-step control never looked at them. The same run with ``chgtol=1e-16`` read
+fell from 1.98 V to 0.2 V in one 0.16 ns step with its clock high. Its
+internal nodes carry of the order of 2 fC (about a femtofarad at 1.98 V),
+below ngspice's default charge tolerance of 10 fC, so the step control is
+likely to have passed over them. The same run with ``chgtol=1e-16`` read
 every code and took 18 % longer, so every transient bench of the converter now
 sets it. The code flops' outputs still show one-point spikes while D changes,
 also with Gear integration, and the register alone driven by the recorded D
-and clock waveforms shows none, so they are taken as solver artefacts. They
-fall 0.2 to 0.7 us after a clock edge, away from the point where codes are
-read.
+and clock waveforms shows none. Their cause is not found, so they are listed
+as open. They fall 0.2 to 0.7 us after a clock edge, away from the point where
+codes are read.
 
 18. Gate settling monitor caught the clock edge
 -----------------------------------------------
@@ -218,3 +220,36 @@ before a latch, where VG had settled to 10 uV by 0.5 us into the conversion.
 The clock edge, which starts 0.5 ns before the latch time, kicks the supply and
 VG after the decisions are held. The window now ends 2 ns before the latch
 time, which gives 0.03 mV at ff_hot.
+
+19. Sign-off runs timed out on the extracted array
+-------------------------------------------------
+
+The sign-off run of ``signoff/yelquant.toml`` on the drawn array stopped
+convert at ss_cold, all four convert_fast runs, startup and near at tt, three
+window runs and gain at ss_cold at the 30-minute limit of a run. The extracted
+array has every unit as its own pair of devices, so one transient run takes 20
+to 35 minutes against about 2.5 minutes with the groups merged. The long
+benches now get 60 minutes each, the window bench steps at 2 and 4 mV and the
+gain bench at 10 and 20 nA, with the crossings read between points. The
+window bench at ss_hot (``signoff sim signoff/yelquant.toml window --corner
+ss_hot``) still took 24 minutes. CI stays over its 30-minute target, which is
+listed as open.
+
+20. Gate settling refused as a unit slip
+----------------------------------------
+
+``signoff sim signoff/yelquant.toml convert --corner tt`` reported
+convert_gate_settling as not measured, because 0.012 mV against a 0.5 mV row
+looked like a missing unit prefix. VG does settle to tens of microvolts at tt,
+so the convert bench lists gate_settling_mv and vbn_excursion_mv as printed.
+
+21. Bit 5 weight at node 0 over its matching budget
+---------------------------------------------------
+
+``signoff sim signoff/yelquant.toml mc_array --corner tt`` gave a sigma of
+0.70 % for the unit error of the bit 5 weight at node 0 over 40 samples,
+against 0.6 %. The four other bit 5 weights, drawn the same, give 0.51 to
+0.55 %, so all five estimate one spread of about 0.58 %, at the budget. The
+spread falls with the square root of the unit's area, so a larger unit is the
+fix. It changes the array and its layout and
+has not been tried, so the row is listed as missed.

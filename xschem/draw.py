@@ -22,9 +22,8 @@ MOS_PINS = {
 CAP_PINS = {"c0": (0, -30, "r"), "c1": (0, 30, "r")}
 RES_PINS = {"P": (0, -30, "r"), "M": (0, 30, "r"), "B": (-20, 0, "l")}
 
-COLUMN_PITCH = 900
-ROW_PITCH = 160
-ROWS_PER_COLUMN = 14
+COLUMN_PITCH = 1100
+ROWS_PER_COLUMN = 8
 
 # half-LSB unit, two series halves under one gate line
 UNIT_MODEL = "nfet_01v8"
@@ -145,37 +144,138 @@ def res_instance(device, x, y):
     return passive_instance(device, x, y, RES_PINS, "mult")
 
 
+def text(x, y, words):
+    return f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}"
+
+
+def wire(x0, y0, x1, y1):
+    return f"N {x0} {y0} {x1} {y1} {{}}"
+
+
+def device_text(device):
+    return f"{device['mult']} x {device['W']}/{device['L']}: {device['reason']}"
+
+
+def groups_of(devices):
+    """Each unit stack pair with the cascode and switches that follow it."""
+    groups = []
+    for device in devices:
+        if device["name"].startswith("MU") and device["name"][2:].split("[")[0].endswith("A"):
+            groups.append(dict(units=[device], rest=[], column_break=device["column_break"]))
+        elif device["name"].startswith("MU"):
+            groups[-1]["units"].append(device)
+        elif groups and not device["column_break"]:
+            groups[-1]["rest"].append(device)
+        else:
+            groups.append(dict(units=[], rest=[device], column_break=device["column_break"]))
+    return groups
+
+
+class Sheet:
+    """Instances, wires and net labels of one schematic."""
+
+    def __init__(self):
+        self.lines = []
+        self.labels = 0
+
+    def label(self, x, y, side, net):
+        self.labels += 1
+        self.lines.append(label(x, y, side, net, self.labels))
+
+    def mos(self, device, x, y, skip=()):
+        lines, pins = mos_instance(device, x, y)
+        self.lines += lines
+        for (px, py, side, net), pin in zip(pins, "DGSB"):
+            if pin not in skip:
+                self.label(px, py, side, net)
+        return {pin: (px, py) for (px, py, _, _), pin in zip(pins, "DGSB")}
+
+    def wire(self, x0, y0, x1, y1):
+        self.lines.append(wire(x0, y0, x1, y1))
+
+
+# A group is drawn as it conducts: the two unit halves upright at the bottom,
+# the group cascode above them and the switch pair side by side on top, with
+# wires between. Gates, bodies and the outer drains carry net labels.
+GROUP_HEIGHT = 520
+TEXT_OFFSET = 260
+
+
+def draw_group(sheet, group, x, y):
+    upper, lower = (group["units"] + [None, None])[:2]
+    rest = list(group["rest"])
+    top = y
+
+    if lower is not None:
+        pins = sheet.mos(lower, x, y, skip="DS")
+        sheet.wire(pins["S"][0], pins["S"][1], pins["S"][0], pins["S"][1] + 20)
+        sheet.label(pins["S"][0], pins["S"][1] + 20, "r", "VSS")
+        sheet.lines.append(text(x + TEXT_OFFSET, y - 10, device_text(lower)))
+        middle = pins["D"]
+        pins = sheet.mos(upper, x, y - 100, skip="S")
+        sheet.wire(pins["S"][0], pins["S"][1], middle[0], middle[1])
+        sheet.label(middle[0], middle[1], "r", lower["nets"][0])
+        sheet.lines.append(text(x + TEXT_OFFSET, y - 110, device_text(upper)))
+        drain = pins["D"]
+        top = y - 100
+    else:
+        drain = None
+
+    # cascode above the units
+    if rest and (drain is None or rest[0]["nets"][2] == upper["nets"][0]):
+        cascode = rest.pop(0)
+        pins = sheet.mos(cascode, x, top - 100, skip="S" if drain else "")
+        if drain:
+            sheet.wire(drain[0], drain[1], pins["S"][0], pins["S"][1])
+        sheet.lines.append(text(x + TEXT_OFFSET, top - 110, device_text(cascode)))
+        drain = pins["D"]
+        top -= 100
+
+    # switch pair side by side on the cascode's drain
+    if rest:
+        left = rest[0]
+        right = rest[1] if len(rest) > 1 else None
+        left_pins = sheet.mos(left, x - 80, top - 120, skip="S")
+        points = [left_pins["S"]]
+        if right is not None:
+            skip = "D" if right["model"].startswith("pfet") else "S"
+            right_pins = sheet.mos(right, x + 80, top - 120, skip=skip)
+            points.append(right_pins[skip])
+        rail = top - 65
+        for px, py in points:
+            sheet.wire(px, py, px, rail)
+        sheet.wire(points[0][0], rail, drain[0], rail)
+        if right is not None:
+            sheet.wire(drain[0], rail, points[1][0], rail)
+        sheet.wire(drain[0], drain[1], drain[0], rail)
+        sheet.label(drain[0], rail, "r", left["nets"][2])
+        sheet.lines.append(text(x + TEXT_OFFSET, top - 150, device_text(left)))
+        if right is not None:
+            sheet.lines.append(text(x + TEXT_OFFSET, top - 120, device_text(right)))
+        rest = rest[2:]
+
+    for index, device in enumerate(rest):
+        sheet.mos(device, x, top - 120 * (index + 2))
+        sheet.lines.append(text(x + TEXT_OFFSET, top - 120 * (index + 2) - 10, device_text(device)))
+
+
 def schematic(name, ports, devices):
     out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    out.append(f"T {{{name}: generated by draw.py from {name}.devices}} -400 -260 0 0 0.4 0.4 {{}}")
-    labels = 0
+    out.append(f"T {{{name}: generated by draw.py from {name}.devices}} -400 -560 0 0 0.4 0.4 {{}}")
 
     for index, (port, direction) in enumerate(ports):
         out.append(f"C {{{PIN_SYMBOLS[direction]}}} -400 {index * 40} 0 0 {{name=p{index} lab={port}}}")
 
     # A table section that follows a blank line starts a new column, so the
     # array's groups stand beside the node that they feed.
+    sheet = Sheet()
     column, row = 0, -1
-    for index, device in enumerate(devices):
+    for index, group in enumerate(groups_of(devices)):
         row += 1
-        if (device["column_break"] and index > 0) or row == ROWS_PER_COLUMN:
+        if (group["column_break"] and index > 0) or row == ROWS_PER_COLUMN:
             column, row = column + 1, 0
-        x = column * COLUMN_PITCH
-        y = row * ROW_PITCH
-        if device["model"].startswith("cap"):
-            make = cap_instance
-        elif device["model"].startswith("res"):
-            make = res_instance
-        else:
-            make = mos_instance
-        lines, pins = make(device, x, y)
-        out.extend(lines)
-        for px, py, side, net in pins:
-            labels += 1
-            out.append(label(px, py, side, net, labels))
-        text = f"{device['mult']} x {device['W']}/{device['L']}: {device['reason']}"
-        out.append(f"T {{{text}}} {x + 130} {y - 10} 0 0 0.2 0.2 {{}}")
-    return "\n".join(out) + "\n"
+        draw_group(sheet, group, column * COLUMN_PITCH, row * GROUP_HEIGHT)
+    return "\n".join(out + sheet.lines) + "\n"
 
 
 def main(names):

@@ -60,26 +60,31 @@ the PDK's cell netlists.
 
 ## 2. Results
 
-The threshold array is drawn in Magic, and every bench of the converter
-simulates its extracted netlist with capacitance, beside the schematics of the
-other leaves. The figures below come from `signoff sim signoff/yelquant.toml
-BENCH --corner CORNER` runs of this revision on that extracted netlist, unless
-the table says otherwise. The sign-off run of CI judges every row at every
-corner again and prints its report. Rows that are not met, and every part not
-built yet, are listed in `signoff/pending` with their reasons.
+The threshold array is drawn in Magic, and the converter's benches simulate
+its extracted netlist with capacitance, beside the schematics of the other
+leaves. Each figure below names its run from the next table. Rows that are not
+met, and every part not built yet, are listed in `signoff/pending` with their
+reasons. The sign-off run of CI judges every row at every corner again.
+
+| Run | Command | Netlist |
+|---|---|---|
+| S | `signoff sim signoff/yelquant.toml BENCH --corner CORNER`, one bench at one corner, on a9b50af before the charge tolerance was added to the transient benches | extracted array |
+| P | `signoff run signoff/yelquant.toml` on the working tree that became 60cb565, where runs longer than 30 minutes timed out | extracted array |
+| M | the same bench decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic, no mismatch |
+| T | `signoff run signoff/threshold_array.toml` on the same working tree as P | extracted array |
 
 The next table lists every row of the specification with its figure.
 
-| Row | Limit | Figure | Corners | Status |
+| Row | Limit | Figure (run) | Corners | Status |
 |---|---|---|---|---|
-| codes_typical | 0 wrong codes | 0 | tt | met |
-| codes_all_corners | 0 wrong codes | 0 at every corner | all | met |
-| supply_power | at most 600 uW | 585.8 uW | tt | met |
-| supply_ripple | at most 1 LSB | 0 LSB | tt | met |
-| fullscale_gain | within 4% | -0.08% (ff_hot) to -0.24% (ss_cold) | all | met |
-| loop_phase_margin | at least 45 deg | 55.8 deg (ff_hot, 32 uA) and above | all, 0.5 and 32 uA | met |
-| startup | 0 wrong codes | 0 | all | met |
-| codes_1msps (stretch) | 0 wrong codes | 0 at tt and ss_cold, 1 at ss_hot and ff_hot (merged schematic) | all | missed |
+| codes_typical | 0 wrong codes | 0 (S) | tt | met |
+| codes_all_corners | 0 wrong codes | 0 at tt and ss_cold (S), 0 at ss_hot and ff_hot (P) | all | met |
+| supply_power | at most 600 uW | 585.8 uW (P) | tt | met |
+| supply_ripple | at most 1 LSB | 0 LSB (P) | tt | met |
+| fullscale_gain | within 4% | -0.118% at tt, -0.096% at ss_hot, -0.076% at ff_hot (P); -0.24% at ss_cold (M) | all | met |
+| loop_phase_margin | at least 45 deg | 55.8 deg (ff_hot, 32 uA) and above (P) | all, 0.5 and 32 uA | met |
+| startup | 0 wrong codes | 0 at tt (S), 0 at ss_cold, ss_hot and ff_hot (P) | all | met |
+| codes_1msps (stretch) | 0 wrong codes | 0 at tt and ss_cold, 1 at ss_hot and ff_hot (M) | all | missed |
 | dnl_calibrated, inl_calibrated, dnl_uncalibrated | 0.5, 0.75, 0.5 LSB | not measured | tt, 40 samples | model not built |
 | model_agreement | at most 0.2 LSB | not measured | tt | model not built |
 | calibration_cycles, logic_failures, reset_unknowns | 128 cycles, 0, 0 | not measured | none | calibration engine not built |
@@ -89,30 +94,25 @@ The project adds rows of its own for the settling of each conversion, the
 comparison window and the matching budgets of the plan. They are given in the
 following table.
 
-| Row | Limit | Figure | Corners | Status |
+| Row | Limit | Figure (run) | Corners | Status |
 |---|---|---|---|---|
-| convert_late_edges | 0 edges | 0 | all | met |
-| convert_gate_settling | at most 0.5 mV | 0.012 mV (tt) to 0.23 mV (ff_hot) | all | met |
-| convert_vbn_spread | at most 0.5 mV | 0.18 to 0.21 mV | all | met |
-| near_far_codes | 0 codes | 0 | all | met |
-| near_late_edges | 0 edges | 0 | all | met |
-| window_low_margin | at least 0 mV | 46 mV (ss_hot) and above | all | met |
-| window_high_margin | at least 0 mV | -45.7 mV at ss_hot, 49 to 74 mV elsewhere (merged schematic) | all | missed at ss_hot |
-| copy0_gain_spread to copy5_gain_spread | sigma at most 0.1% | 0.091 to 0.098% | tt, 40 samples | met |
-| weight5_node1 to node4_unit_spread | sigma at most 0.6% | 0.51 to 0.55% | tt, 40 samples | met |
-| weight5_node0_unit_spread | sigma at most 0.6% | 0.70% | tt, 40 samples | missed |
+| convert_late_edges | 0 edges | 0 at tt and ss_cold (S), 0 at ss_hot and ff_hot (P) | all | met |
+| convert_gate_settling | at most 0.5 mV | 0.012 mV at tt and 0.028 mV at ss_cold (S), at most 0.23 mV at ss_hot and ff_hot (P) | all | met |
+| convert_vbn_spread | at most 0.5 mV | 0.18 mV at tt and 0.21 mV at ss_cold (S), at most 0.19 mV at ss_hot and ff_hot (P) | all | met |
+| near_far_codes | 0 codes | 0 at tt (S), 0 at ss_cold, ss_hot and ff_hot (P) | all | met |
+| near_late_edges | 0 edges | 0 at tt (S), 0 at ss_cold, ss_hot and ff_hot (P) | all | met |
+| window_low_margin | at least 0 mV | 48.6 mV at ss_hot (S), 46 to 249 mV (M) | all | met |
+| window_high_margin | at least 0 mV | -45.7 mV at ss_hot (S); 74, 50 and 49 mV at tt, ss_cold and ff_hot (M) | all | missed at ss_hot |
+| copy0_gain_spread to copy5_gain_spread | sigma at most 0.1% | 0.091 to 0.098% (P) | tt, 40 samples | met |
+| weight5_node1 to node4_unit_spread | sigma at most 0.6% | 0.51 to 0.55% (S) | tt, 40 samples | met |
+| weight5_node0_unit_spread | sigma at most 0.6% | 0.70% (S) | tt, 40 samples | missed |
 
-The figures at tt and ss_cold for codes, settling and the window's ss_hot
-margin come from runs of this revision. The other corners of convert, power,
-ripple, gain, loop and startup come from the sign-off run of the previous
-revision on the same extracted array, and the merged-schematic figures from
-runs with each unit group of the array merged into one device. The array's own
-configuration, `signoff/threshold_array.toml`, passes DRC, LVS and its span
-row (-0.15% on the extracted array). The planted faults (swapped gates of one
-steering pair, and a drain via shifted in the array layout) fail
-codes_typical and LVS, as the fault checks require. `doc/crossings.rst`
-records the runs at the crossings of the supply, temperature and process
-ranges.
+The array's own configuration passes DRC, LVS and its span row, -0.15% to
+-0.16% (T), and its planted fault (a drain via shifted in the array layout)
+makes LVS fail in T, as the fault check requires. The converter's planted
+fault (swapped gates of one steering pair) is judged by the sign-off run of
+CI; no run of it on the drawn array is recorded here. `doc/crossings.rst` records the
+runs at the crossings of the supply, temperature and process ranges.
 
 ## 3. Use
 
@@ -129,8 +129,8 @@ Both need the tools of the machine image: ngspice, xschem, Magic, Netgen,
 Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command. Only a run whose last line is SIGNOFF PASS is signed off. `make check`
 installs the Python packages it needs (scipy and pytest) and prints
-`signoff/pending` at the end. It takes over an hour on 8 cores, because each
-long run on the extracted array takes 15 to 25 minutes.
+`signoff/pending` at the end. Its wall time on 8 cores is estimated at over an
+hour, because each long run on the extracted array takes 15 to 35 minutes.
 
 Three more targets are run by hand. `make layout` draws the array into
 `build/layout/threshold_array.gds`, `make layout-plot` redraws its picture in
