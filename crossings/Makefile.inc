@@ -12,7 +12,7 @@ CROSSING_BENCHES ?= loop mc_trim mc_comparator convert gain
 
 CROSSINGS_LOGS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=$(CROSSINGS_BUILD)/$(corner)/%.log))
 
-.PHONY: crossings crossings-tables
+.PHONY: crossings crossings-tables stretch
 
 # ---------------------------------------------------------------------------
 # Crossing runs
@@ -69,3 +69,18 @@ done > $(CROSSINGS_BUILD)/figures.txt
    done; } > $(CROSSINGS_BUILD)/rows.md
 @echo "Figures in $(CROSSINGS_BUILD)/figures.txt, rows in $(CROSSINGS_BUILD)/rows.md"
 endef
+
+# ---------------------------------------------------------------------------
+# Stretch row at 1 MS/s
+# ---------------------------------------------------------------------------
+
+STRETCH_CORNERS ?= tt ss_cold ss_hot ff_hot
+
+# The 1 MS/s row gates nothing and four runs on the extracted array would take
+# CI past two hours, so it is run here, on the extracted array.
+stretch: netlists logic stimulus layout
+	@mkdir -p build/stretch
+	@for corner in $(STRETCH_CORNERS); do echo $$corner; done | \
+	  xargs -P $(CROSSINGS_JOBS) -I CORNER sh -c \
+	  'signoff sim $(CROSSINGS_CONFIG) convert_fast --corner CORNER -j 1 --out build/stretch/CORNER > build/stretch/CORNER.log 2>&1; echo "CORNER: exit status $$?"'
+	@grep -h '^convert_fast ' build/stretch/*.log

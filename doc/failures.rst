@@ -232,8 +232,11 @@ to 35 minutes against about 2.5 minutes with the groups merged. The long
 benches now get 60 minutes each, the window bench steps at 2 and 4 mV and the
 gain bench at 10 and 20 nA, with the crossings read between points. The
 window bench at ss_hot (``signoff sim signoff/yelquant.toml window --corner
-ss_hot``) still took 24 minutes. CI stays over its 30-minute target, which is
-listed as open.
+ss_hot``) still took 24 minutes. A clean-clone CI run with these settings had
+the four convert runs take 30 to 38 minutes and the 1 MS/s runs still going
+after 20 minutes, which put its projected end past the two hours that CI
+allows. The 1 MS/s bench, whose row gates nothing, now runs outside CI by
+``make stretch``. CI stays over its 30-minute target, which is listed as open.
 
 20. Gate settling refused as a unit slip
 ----------------------------------------

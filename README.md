@@ -84,7 +84,7 @@ The next table lists every row of the specification with its figure.
 | fullscale_gain | within 4% | -0.118% at tt, -0.096% at ss_hot, -0.076% at ff_hot (P); -0.24% at ss_cold (M) | all | met |
 | loop_phase_margin | at least 45 deg | 55.8 deg (ff_hot, 32 uA) and above (P) | all, 0.5 and 32 uA | met |
 | startup | 0 wrong codes | 0 at tt (S), 0 at ss_cold, ss_hot and ff_hot (P) | all | met |
-| codes_1msps (stretch) | 0 wrong codes | 0 at tt and ss_cold, 1 at ss_hot and ff_hot (M) | all | missed |
+| codes_1msps (stretch) | 0 wrong codes | 0 at tt and ss_cold, 1 at ss_hot and ff_hot (M); not run in CI, see `make stretch` | all | missed |
 | dnl_calibrated, inl_calibrated, dnl_uncalibrated | 0.5, 0.75, 0.5 LSB | not measured | tt, 40 samples | model not built |
 | model_agreement | at most 0.2 LSB | not measured | tt | model not built |
 | calibration_cycles, logic_failures, reset_unknowns | 128 cycles, 0, 0 | not measured | none | calibration engine not built |
@@ -132,10 +132,11 @@ installs the Python packages it needs (scipy and pytest) and prints
 `signoff/pending` at the end. Its wall time on 8 cores is estimated at over an
 hour, because each long run on the extracted array takes 15 to 35 minutes.
 
-Three more targets are run by hand. `make layout` draws the array into
+Four more targets are run by hand, outside CI. `make layout` draws the array into
 `build/layout/threshold_array.gds`, `make layout-plot` redraws its picture in
-`doc/`, and `make crossings` runs each block's shortest benches at the
-crossings of the specification's ranges (several hours, outside CI).
+`doc/`, `make crossings` runs each block's shortest benches at the
+crossings of the specification's ranges (several hours), and `make stretch`
+runs the 1 MS/s stretch bench on the extracted array at the four corners.
 
 ## 4. Operating rules
 
