@@ -254,5 +254,25 @@ so the convert bench lists gate_settling_mv and vbn_excursion_mv as printed.
 against 0.6 %. The four other bit 5 weights, drawn the same, give 0.51 to
 0.55 %, so all five estimate one spread of about 0.58 %, at the budget. The
 spread falls with the square root of the unit's area, so a larger unit is the
-fix. It changes the array and its layout and
-has not been tried, so the row is listed as missed.
+fix.
+
+Attempt 1 made each unit half W = 1.2 um and L = 18 um, the same W/L at 1.44
+times the area (43 um2 a unit), with the bias generator's replicas left at
+1/15. The array grew from 350.9 x 314.7 um to 383.1 x 356.7 um, and its
+configuration (``signoff run signoff/threshold_array.toml``) passed DRC, LVS,
+its span row and its fault. With ``signoff sim signoff/yelquant.toml BENCH
+--corner CORNER`` on the resized array, mc_array gave 0.38 to 0.59 % for the
+five bit 5 weights (0.44 % at node 0, 0.59 % at node 3), power 578.4 uW,
+gain -0.105 % at tt, loop 55.4 degrees at ff_hot, ripple 0 LSB, startup 0 at
+ss_cold, near 0 far codes and 0 late edges at tt, and convert 0 wrong codes
+at ss_cold and ff_hot. Convert at tt read inputs 12 and 51 as 0: saving the
+register's nodes showed the reset synchroniser's first flop fall to 0 in one
+5.6 ns step 0.39 us after a clock edge, with its clock, reset and D steady,
+after its internal nodes at 0 V had alternated in sign from step to step, the
+ringing of the trapezoidal rule (entry 17). The decisions were right. The same
+run without KLU read every code but took 52 minutes against 32; with
+``xmu=0.2`` it read every code but took 42 minutes and showed 6 late edges and
+1.95 mV of gate movement at input 31, which the default damping does not show;
+with Gear it did not finish within 60 minutes. None of these fits the time of
+a CI run, so the resized unit is not kept, and the row stays listed until the
+register's simulation is made robust (register_output_spikes).

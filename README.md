@@ -105,7 +105,7 @@ following table.
 | window_high_margin | at least 0 mV | -45.7 mV at ss_hot (S); 74, 50 and 49 mV at tt, ss_cold and ff_hot (M) | all | missed at ss_hot |
 | copy0_gain_spread to copy5_gain_spread | sigma at most 0.1% | 0.091 to 0.098% (P) | tt, 40 samples | met |
 | weight5_node1 to node4_unit_spread | sigma at most 0.6% | 0.51 to 0.55% (S) | tt, 40 samples | met |
-| weight5_node0_unit_spread | sigma at most 0.6% | 0.70% (S) | tt, 40 samples | missed |
+| weight5_node0_unit_spread | sigma at most 0.6% | 0.70% (S) | tt, 40 samples | missed; one attempt in the failure record |
 
 The array's own configuration passes DRC, LVS and its span row, -0.15% to
 -0.16% (T), and its planted fault (a drain via shifted in the array layout)
