@@ -47,9 +47,15 @@ vhigh    OUT5 0 {vdd / 2}
 vnode    N 0 {vdd / 2}
 xcomp    VDD VSS N VBL VBH D DB comparator
 
+* The sweeps end where their figures are read: the node 0.2 V under VDD, past
+* both clamp levels, and the copy 0.3 V over the high clamp level, past its
+* cascode edge. Every point re-solves the extracted array, so points that
+* the figures do not need cost run time.
+.csparam node_top = {vdd - 0.2}
+
 .control
 * clamp levels and trip point of the comparator alone
-dc vnode 0.2 1.8 2m
+dc vnode 0.2 $&node_top 2m
 let iclamp = -i(vnode)
 let half = v(vdd) / 2
 meas dc trip_v when v(d)=half rise=1
@@ -60,6 +66,8 @@ let offset_na = offset_a * 1e9
 print offset_na
 set low_level = "$&low_clamp_v"
 set high_level = "$&high_clamp_v"
+let copy_top = high_clamp_v + 0.3
+set copy_top = "$&copy_top"
 
 * Edges are where a node's current has moved 0.1 % from its value in the
 * middle of the window (1.0 V for the node, 0.8 V for the copy), since that is
@@ -76,7 +84,7 @@ set low_edge = "$&node_cascode_edge_v"
 meas dc node_cascode_vds_v find vds_node at=$low_level
 meas dc group_cascode_vds_v find vds_group at=$low_level
 
-dc vhigh 0.7 1.9 4m
+dc vhigh 0.7 $copy_top 4m
 let icopy = -i(vhigh)
 let middle = icopy[25]
 let ratio = icopy / middle

@@ -276,3 +276,21 @@ run without KLU read every code but took 52 minutes against 32; with
 with Gear it did not finish within 60 minutes. None of these fits the time of
 a CI run, so the resized unit is not kept, and the row stays listed until the
 register's simulation is made robust (register_output_spikes).
+
+22. Window bench out of time on the extracted array
+---------------------------------------------------
+
+The clean-clone CI run of d3b08da stopped the window bench at tt, ss_cold and
+ff_hot after its 60 minutes, while ss_hot finished in 25 minutes. Each point of
+its three DC sweeps solves the whole converter with the extracted array, and
+at those three corners ngspice fell back on gmin stepping for most points: at
+tt the copy sweep, at ss_cold the comparator sweep, at ff_hot the copy sweep
+had not finished. The sweeps now end where their figures are read (the node
+0.2 V under VDD, the copy 0.3 V over the high clamp level), which gives the
+same figures at ss_hot in 20 minutes (``signoff sim signoff/yelquant.toml
+window --corner ss_hot``: 48.6 and -45.7 mV). At tt, ss_cold and ff_hot that
+change, and the same with ``itl2=500``, were still in the comparator sweep
+after 33 minutes, and those runs were stopped. The bench now gets 40 minutes,
+so that CI keeps under two hours, and the two window rows are listed as not
+measured at those corners. Splitting the bench so that the comparator and copy
+sweeps run without the array is the next step.

@@ -101,8 +101,8 @@ following table.
 | convert_vbn_spread | at most 0.5 mV | 0.18 mV at tt and 0.21 mV at ss_cold (S), at most 0.19 mV at ss_hot and ff_hot (P) | all | met |
 | near_far_codes | 0 codes | 0 at tt (S), 0 at ss_cold, ss_hot and ff_hot (P) | all | met |
 | near_late_edges | 0 edges | 0 at tt (S), 0 at ss_cold, ss_hot and ff_hot (P) | all | met |
-| window_low_margin | at least 0 mV | 48.6 mV at ss_hot (S), 46 to 249 mV (M) | all | met |
-| window_high_margin | at least 0 mV | -45.7 mV at ss_hot (S); 74, 50 and 49 mV at tt, ss_cold and ff_hot (M) | all | missed at ss_hot |
+| window_low_margin | at least 0 mV | 48.6 mV at ss_hot (S), 46 to 249 mV (M); not measured extracted at tt, ss_cold and ff_hot | all | not measured at three corners |
+| window_high_margin | at least 0 mV | -45.7 mV at ss_hot (S); 74, 50 and 49 mV at tt, ss_cold and ff_hot (M); not measured extracted there | all | missed at ss_hot, not measured at three corners |
 | copy0_gain_spread to copy5_gain_spread | sigma at most 0.1% | 0.091 to 0.098% (P) | tt, 40 samples | met |
 | weight5_node1 to node4_unit_spread | sigma at most 0.6% | 0.51 to 0.55% (S) | tt, 40 samples | met |
 | weight5_node0_unit_spread | sigma at most 0.6% | 0.70% (S) | tt, 40 samples | missed; one attempt in the failure record |
@@ -129,8 +129,10 @@ Both need the tools of the machine image: ngspice, xschem, Magic, Netgen,
 Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command. Only a run whose last line is SIGNOFF PASS is signed off. `make check`
 installs the Python packages it needs (scipy and pytest) and prints
-`signoff/pending` at the end. Its wall time on 8 cores is estimated at over an
-hour, because each long run on the extracted array takes 15 to 35 minutes.
+`signoff/pending` at the end. Its wall time on 8 cores was 6769 s (113
+minutes) in a clean-clone run of d3b08da, because each long run on the
+extracted array takes 15 to 60 minutes; that run failed only on the window
+rows that ran out of time (failure record 22), which are now listed.
 
 Four more targets are run by hand, outside CI. `make layout` draws the array into
 `build/layout/threshold_array.gds`, `make layout-plot` redraws its picture in
