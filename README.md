@@ -73,6 +73,15 @@ reasons. The sign-off run of CI judges every row at every corner again.
 | M | the same bench decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic, no mismatch |
 | T | `signoff run signoff/threshold_array.toml` on the same working tree as P | extracted array |
 
+A clean-clone CI run of d3b08da, the same design on the extracted array,
+judged every row again: convert read every code with no late edge at all four
+corners (gate settling 0.012 to 0.23 mV, VBN spread 0.18 to 0.21 mV), near read
+no far code and no late edge at all four, the full-scale gain error was
+-0.125 % at tt, -0.101 % at ss_cold, -0.082 % at ss_hot and -0.071 % at
+ff_hot, the loop margin 55.8 degrees and above, startup 0 wrong codes at all
+four, power 585.8 uW and ripple 0 LSB; the swapped-steering fault was caught.
+Its window runs at tt, ss_cold and ff_hot ran out of time (failure record 22).
+
 The next table lists every row of the specification with its figure.
 
 | Row | Limit | Figure (run) | Corners | Status |
