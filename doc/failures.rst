@@ -261,7 +261,8 @@ times the area (43 um2 a unit), with the bias generator's replicas left at
 1/15. The array grew from 350.9 x 314.7 um to 383.1 x 356.7 um, and its
 configuration (``signoff run signoff/threshold_array.toml``) passed DRC, LVS,
 its span row and its fault. With ``signoff sim signoff/yelquant.toml BENCH
---corner CORNER`` on the resized array, mc_array gave 0.38 to 0.59 % for the
+--corner CORNER`` on the resized array, extracted, with the other leaves as
+schematics, mc_array gave 0.38 to 0.59 % for the
 five bit 5 weights (0.44 % at node 0, 0.59 % at node 3), power 578.4 uW,
 gain -0.105 % at tt, loop 55.4 degrees at ff_hot, ripple 0 LSB, startup 0 at
 ss_cold, near 0 far codes and 0 late edges at tt, and convert 0 wrong codes
@@ -288,7 +289,7 @@ tt the copy sweep, at ss_cold the comparator sweep, at ff_hot the copy sweep
 had not finished. The sweeps now end where their figures are read (the node
 0.2 V under VDD, the copy 0.3 V over the high clamp level), which gives the
 same figures at ss_hot in 20 minutes (``signoff sim signoff/yelquant.toml
-window --corner ss_hot``: 48.6 and -45.7 mV). At tt, ss_cold and ff_hot that
+window --corner ss_hot``, extracted array: 48.6 and -45.7 mV). At tt, ss_cold and ff_hot that
 change, and the same with ``itl2=500``, were still in the comparator sweep
 after 33 minutes, and those runs were stopped. The bench now gets 40 minutes,
 so that CI keeps under two hours, and the two window rows are listed as not

@@ -72,9 +72,10 @@ reasons. The sign-off run of CI judges every row at every corner again.
 | P | `signoff run signoff/yelquant.toml` on the working tree that became 60cb565, where runs longer than 30 minutes timed out | extracted array |
 | M | the same bench decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic, no mismatch |
 | T | `signoff run signoff/threshold_array.toml` on the same working tree as P | extracted array |
+| C | `bash .ci/run` on a clean clone of d3b08da with `../shared` beside it, an empty HOME and CI=true (6769 s, SIGNOFF FAIL on the window rows only) | extracted array |
 
-A clean-clone CI run of d3b08da, the same design on the extracted array,
-judged every row again: convert read every code with no late edge at all four
+Run C, the clean-clone CI run of d3b08da on the extracted array, judged
+every row again: convert read every code with no late edge at all four
 corners (gate settling 0.012 to 0.23 mV, VBN spread 0.18 to 0.21 mV), near read
 no far code and no late edge at all four, the full-scale gain error was
 -0.125 % at tt, -0.101 % at ss_cold, -0.082 % at ss_hot and -0.071 % at
@@ -141,7 +142,9 @@ installs the Python packages it needs (scipy and pytest) and prints
 `signoff/pending` at the end. Its wall time on 8 cores was 6769 s (113
 minutes) in a clean-clone run of d3b08da, because each long run on the
 extracted array takes 15 to 60 minutes; that run failed only on the window
-rows that ran out of time (failure record 22), which are now listed.
+rows that ran out of time (failure record 22), which are now listed. The
+window bench's shorter sweeps and 40-minute limit came after run C, and no CI
+run of them is recorded here; only its run at ss_hot was made.
 
 Four more targets are run by hand, outside CI. `make layout` draws the array into
 `build/layout/threshold_array.gds`, `make layout-plot` redraws its picture in
