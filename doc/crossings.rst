@@ -72,14 +72,15 @@ resistors and capacitors of ff_hot, and sf and fs use the typical ones.
      - high
      - passives against fast transistors
 
-The figures come from three invocations of the ``crossings`` target on
+The figures come from four invocations of the ``crossings`` target on
 2026-12-24, listed in the next table. The leaves and the convert and gain
 testbenches changed with revision 60cb565 while run A was going on, so run A
 supplies only the conversions that are marked with it, and runs B and C
 repeated the rest on 60cb565. In runs B and C the work tree differed from
 60cb565 only in the Makefile's stimulus list and in two documents. The netlist
 checksums kept in every log agree across runs B and C and the conversions of
-run A that used 60cb565.
+run A that used 60cb565. Run D ran only the gain testbench, after it was
+changed to read slow ramps.
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +102,10 @@ run A that used 60cb565.
      - ``make crossings CROSSING_BENCHES="loop mc_trim mc_comparator gain" CROSSINGS_JOBS=1``
      - 07:53
      - 60cb565
+   * - D
+     - ``make crossings CROSSINGS="sf_cold fs_cold ss_cold_rc_low ff_hot_rc_high ss_cold" CROSSING_BENCHES=gain CROSSINGS_JOBS=1``
+     - 23:06
+     - the working tree that became 4932863: c74052d with the gain and window testbenches read from slow ramps (failure record 23)
 
 2. Input loop
 -------------
@@ -359,11 +364,11 @@ was not repeated on 60cb565. ss_cold was left to the sign-off runs of
 6. Full-scale gain
 ------------------
 
-The gain testbench sweeps the input across the first and the last transition
+The gain testbench moves the input across the first and the last transition
 of the core, with threshold_array, trim_dac and comparator in place, and
 compares the span with 62 LSB of the reference. The next table gives both
-transition currents and the error, from the schematic in run C. The row is
-fullscale_gain, within 4%.
+transition currents and the error, from the schematic: in run C from DC
+sweeps, in run D from slow ramps. The row is fullscale_gain, within 4%.
 
 .. list-table::
    :header-rows: 1
@@ -374,30 +379,45 @@ fullscale_gain, within 4%.
      - T63 (uA)
      - Error (%)
      - fullscale_gain
-   * - ff_hot_low
+   * - ff_hot_low (C)
      - 0.218
      - 31.191
      - -0.09
      - met
-   * - ff_cold_high
+   * - ff_cold_high (C)
      - 0.218
      - 31.157
      - -0.20
      - met
-   * - sf_cold, fs_cold, ss_cold_rc_low, ff_hot_rc_high
-     - not run
-     - n/a
-     - n/a
-     - n/a
-   * - ss_cold
-     - not run
-     - n/a
-     - n/a
-     - n/a
+   * - sf_cold (D)
+     - 0.140
+     - 31.076
+     - -0.21
+     - met
+   * - fs_cold (D)
+     - 0.218
+     - 31.150
+     - -0.22
+     - met
+   * - ss_cold_rc_low (D)
+     - 0.170
+     - 31.093
+     - -0.25
+     - met
+   * - ff_hot_rc_high (D)
+     - 0.219
+     - 31.187
+     - -0.10
+     - met
+   * - ss_cold (D)
+     - 0.170
+     - 31.093
+     - -0.25
+     - met
 
-The gain holds well inside its row at both crossings that were run. The gain
+The gain holds well inside its row at every crossing. With DC sweeps the gain
 testbench took 10 to 13 minutes a crossing, and run C was stopped after
-ff_cold_high, so the other five crossings were not run.
+ff_cold_high; with ramps it took 34 to 52 s a crossing in run D.
 
 7. Failures and open items
 --------------------------
@@ -414,8 +434,6 @@ it with every run that is still open.
    * - codes_all_corners at ff_cold_high
      - missed by one code (input 35 read as 0, decisions right), register
        upset suspected, not mended
-   * - gain at sf_cold, fs_cold, ss_cold_rc_low, ff_hot_rc_high and ss_cold
-     - not run
    * - convert at ss_cold
      - not run here. ``signoff/pending`` lists codes_all_corners as missed
        there in the sign-off run

@@ -291,7 +291,30 @@ had not finished. The sweeps now end where their figures are read (the node
 same figures at ss_hot in 20 minutes (``signoff sim signoff/yelquant.toml
 window --corner ss_hot``, extracted array: 48.6 and -45.7 mV). At tt, ss_cold and ff_hot that
 change, and the same with ``itl2=500``, were still in the comparator sweep
-after 33 minutes, and those runs were stopped. The bench now gets 40 minutes,
-so that CI keeps under two hours, and the two window rows are listed as not
-measured at those corners. Splitting the bench so that the comparator and copy
-sweeps run without the array is the next step.
+after 33 minutes, and those runs were stopped. The bench was then given 40
+minutes, and the two window rows were listed as not measured at those
+corners. Record 23 mends this by reading ramps instead of sweeps, in place of
+splitting the bench.
+
+23. DC sweeps slow on the extracted array
+-----------------------------------------
+
+The gain bench's two DC sweeps took 10 to 15 minutes a corner on the extracted
+array, and the window bench's three did not finish within 40 (record 22). In
+the simulator's HSPICE-compatible mode each point of a DC sweep searched for
+its operating point afresh and fell back on gmin stepping. Both benches now
+read their figures from slow ramps in transient runs, where each point starts
+from the last. The gain bench ramps the input at 0.5 nA/us; at tt it read
+-0.149 % in 1 minute 48 s (``signoff sim signoff/yelquant.toml gain --corner
+tt``, extracted array), against -0.125 % from the DC sweeps in the clean-clone
+CI run of d3b08da, a difference inside the 20 nA step of the sweep at full
+scale. The window bench ramps the
+comparator's node, node 0 and copy 5 one after the other in one run; node 0's
+ramp is slow (1.1 V in 6.6 ms) because its charging current moves the edge
+(2.2 mV at 1.1 ms, 0.5 mV at 4.4 ms, at ss_hot). At ss_hot it read 48.95 and
+-45.74 mV against 48.6 and -45.7 mV from the sweeps of record 22. Each bench
+now takes 1 to 2 minutes a corner (``signoff sim signoff/yelquant.toml gain``
+and ``window`` at the four corners, extracted array; 71 to 105 s each in the
+clean-clone CI run of c800583), and both get 20 minutes. The window DC sweeps were
+never finished at tt, ss_cold and ff_hot on the extracted array, so the ramps
+are compared with them at ss_hot only.

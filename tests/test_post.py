@@ -392,13 +392,13 @@ def write_gain(folder, t63=31.555e-6, upper_bits=True):
     # thresholds halfway between sweep points, where interpolation is exact
     sweep = np.linspace(0.0, 1e-6, 101)
     d0 = np.where(sweep >= 0.245e-6, VDD, 0.0)
-    write_table(folder / "gain_low.dat", ["i-sweep", "d0"], [sweep, d0])
+    write_table(folder / "gain_low.dat", ["iin", "d0"], [sweep, d0])
 
     # codes 60 to 63 across 30 uA to 32 uA, D0 also rises into code 61
     sweep = np.linspace(30e-6, 32e-6, 201)
     code = np.select([sweep < 30.25e-6, sweep < 30.75e-6, sweep < t63], [60, 61, 62], 63)
     bits = [VDD * ((code >> bit) & 1) for bit in range(6)]
-    names = ["i-sweep", "d0", "d1", "d2", "d3", "d4", "d5"]
+    names = ["iin", "d0", "d1", "d2", "d3", "d4", "d5"]
     if not upper_bits:
         bits[5] = np.zeros_like(sweep)
     write_table(folder / "gain_high.dat", names, [sweep, *bits])

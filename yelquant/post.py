@@ -26,7 +26,7 @@ CLOCK_TO_OUT     = 0.1e-6   # s, latch edge to valid register output
 GATE_LEAD        = 0.2e-6   # s, settling window of VG before each latch edge
 DECISION_LEAD    = 0.3e-6   # s, window before each latch edge that must hold no decision edge
 EDGE_GUARD       = 2e-9     # s, the clock edge itself, which kicks the supply, ends the window
-SWEEP        = "i-sweep"
+INPUT        = "iin"      # input current column of the gain bench
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "g": 1e9, "t": 1e12}
@@ -255,16 +255,16 @@ def gain(options):
     vdd = supply(options)
     folder = data_dir()
 
-    low = read_table(folder / "gain_low.dat", [SWEEP, "d0"])
-    t1 = transition(low[SWEEP], low["d0"], vdd, rising=True)
+    low = read_table(folder / "gain_low.dat", [INPUT, "d0"])
+    t1 = transition(low[INPUT], low["d0"], vdd, rising=True)
 
     # D0 also rises into code 61 on the way up, so T63 is the first D0 rise
     # with D5 to D1 already high.
     upper = ["d5", "d4", "d3", "d2", "d1"]
-    high = read_table(folder / "gain_high.dat", [SWEEP, "d0"] + upper)
+    high = read_table(folder / "gain_high.dat", [INPUT, "d0"] + upper)
     t63 = None
-    for candidate in transitions(high[SWEEP], high["d0"], vdd, rising=True):
-        levels = [sample_levels(high[SWEEP], high[name], candidate)[0] for name in upper]
+    for candidate in transitions(high[INPUT], high["d0"], vdd, rising=True):
+        levels = [sample_levels(high[INPUT], high[name], candidate)[0] for name in upper]
         if min(levels) > vdd / 2:
             t63 = float(candidate)
             break

@@ -73,6 +73,8 @@ reasons. The sign-off run of CI judges every row at every corner again.
 | M | the same bench decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic, no mismatch |
 | T | `signoff run signoff/threshold_array.toml` on the same working tree as P | extracted array |
 | C | `bash .ci/run` on a clean clone of d3b08da with `../shared` beside it, an empty HOME and CI=true (6769 s, SIGNOFF FAIL on the window rows only) | extracted array |
+| K | `bash .ci/run` on a clean clone of c800583 with `../shared` beside it, an empty HOME and CI=true (4001 s, exit 0, SIGNOFF OPEN with every failing item listed in `signoff/pending`) | extracted array |
+| R | `signoff sim signoff/yelquant.toml gain --corner CORNER` and the same for `window`, one bench at one corner, on the working tree that became 4932863, where both read slow ramps (failure record 23) | extracted array |
 
 Run C, the clean-clone CI run of d3b08da on the extracted array, judged
 every row again: convert read every code with no late edge at all four
@@ -82,6 +84,16 @@ no far code and no late edge at all four, the full-scale gain error was
 ff_hot, the loop margin 55.8 degrees and above, startup 0 wrong codes at all
 four, power 585.8 uW and ripple 0 LSB; the swapped-steering fault was caught.
 Its window runs at tt, ss_cold and ff_hot ran out of time (failure record 22).
+The gain and window benches now read their figures from slow ramps, and their
+figures below come from run R, one run a corner. Run K, the clean-clone CI run
+of c800583, judged every row again. It gave run R's figures for the gain and
+window rows (the high window margin missed at ss_hot only), and run C's for
+the other rows that both judged:
+0 wrong codes in convert, near and startup at all four corners, gate settling
+at most 0.23 mV, VBN spread at most 0.21 mV, the loop margin 55.8 degrees and
+above, power 585.8 uW and ripple 0 LSB. It also gave the copy spreads 0.092 to 0.098 % and the
+bit 5 unit spreads 0.51 to 0.55 % at nodes 1 to 4 and 0.70 % at node 0. The
+swapped-steering fault was caught (32 wrong codes at tt).
 
 The next table lists every row of the specification with its figure.
 
@@ -91,7 +103,7 @@ The next table lists every row of the specification with its figure.
 | codes_all_corners | 0 wrong codes | 0 at tt and ss_cold (S), 0 at ss_hot and ff_hot (P) | all | met |
 | supply_power | at most 600 uW | 585.8 uW (P) | tt | met |
 | supply_ripple | at most 1 LSB | 0 LSB (P) | tt | met |
-| fullscale_gain | within 4% | -0.118% at tt, -0.096% at ss_hot, -0.076% at ff_hot (P); -0.24% at ss_cold (M) | all | met |
+| fullscale_gain | within 4% | -0.149% at tt, -0.122% at ss_cold, -0.102% at ss_hot, -0.096% at ff_hot (R) | all | met |
 | loop_phase_margin | at least 45 deg | 55.8 deg (ff_hot, 32 uA) and above (P) | all, 0.5 and 32 uA | met |
 | startup | 0 wrong codes | 0 at tt (S), 0 at ss_cold, ss_hot and ff_hot (P) | all | met |
 | codes_1msps (stretch) | 0 wrong codes | 0 at tt and ss_cold, 1 at ss_hot and ff_hot (M); not run in CI, see `make stretch` | all | missed |
@@ -111,8 +123,8 @@ following table.
 | convert_vbn_spread | at most 0.5 mV | 0.18 mV at tt and 0.21 mV at ss_cold (S), at most 0.19 mV at ss_hot and ff_hot (P) | all | met |
 | near_far_codes | 0 codes | 0 at tt (S), 0 at ss_cold, ss_hot and ff_hot (P) | all | met |
 | near_late_edges | 0 edges | 0 at tt (S), 0 at ss_cold, ss_hot and ff_hot (P) | all | met |
-| window_low_margin | at least 0 mV | 48.6 mV at ss_hot (S), 46 to 249 mV (M); not measured extracted at tt, ss_cold and ff_hot | all | not measured at three corners |
-| window_high_margin | at least 0 mV | -45.7 mV at ss_hot (S); 74, 50 and 49 mV at tt, ss_cold and ff_hot (M); not measured extracted there | all | missed at ss_hot, not measured at three corners |
+| window_low_margin | at least 0 mV | 225.0 mV at tt, 124.7 mV at ss_cold, 49.0 mV at ss_hot, 252.6 mV at ff_hot (R) | all | met |
+| window_high_margin | at least 0 mV | 74.4 mV at tt, 48.1 mV at ss_cold, -45.7 mV at ss_hot, 52.0 mV at ff_hot (R) | all | missed at ss_hot; three attempts in the failure record |
 | copy0_gain_spread to copy5_gain_spread | sigma at most 0.1% | 0.091 to 0.098% (P) | tt, 40 samples | met |
 | weight5_node1 to node4_unit_spread | sigma at most 0.6% | 0.51 to 0.55% (S) | tt, 40 samples | met |
 | weight5_node0_unit_spread | sigma at most 0.6% | 0.70% (S) | tt, 40 samples | missed; one attempt in the failure record |
@@ -139,12 +151,13 @@ Both need the tools of the machine image: ngspice, xschem, Magic, Netgen,
 Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command. Only a run whose last line is SIGNOFF PASS is signed off. `make check`
 installs the Python packages it needs (scipy and pytest) and prints
-`signoff/pending` at the end. Its wall time on 8 cores was 6769 s (113
-minutes) in a clean-clone run of d3b08da, because each long run on the
-extracted array takes 15 to 60 minutes; that run failed only on the window
-rows that ran out of time (failure record 22), which are now listed. The
-window bench's shorter sweeps and 40-minute limit came after run C, and no CI
-run of them is recorded here; only its run at ss_hot was made.
+`signoff/pending` at the end. Its wall time on 8 cores was 4001 s (67
+minutes) in run K, a clean-clone run of c800583: 2854 s for the rows and 1098
+s for the planted fault's convert run. With every core busy, each gain and
+window run took 71 to 105 s there, since both read slow ramps (failure record
+23), but each convert run on the extracted array took 29 to 36 minutes, each
+near run 22 to 26 and each startup run 6 to 22, so the wall time stays over
+its 30-minute aim and is listed. The run before, C on d3b08da with DC sweeps, took 6769 s.
 
 Four more targets are run by hand, outside CI. `make layout` draws the array into
 `build/layout/threshold_array.gds`, `make layout-plot` redraws its picture in
