@@ -105,7 +105,7 @@ changed to read slow ramps.
    * - D
      - ``make crossings CROSSINGS="sf_cold fs_cold ss_cold_rc_low ff_hot_rc_high ss_cold" CROSSING_BENCHES=gain CROSSINGS_JOBS=1``
      - 23:06
-     - the working tree that became 4932863: c74052d with the gain and window testbenches read from slow ramps (failure record 23)
+     - the working tree that became d85a33d: c74052d with the gain and window testbenches read from slow ramps (failure record 23)
 
 2. Input loop
 -------------

@@ -74,7 +74,7 @@ reasons. The sign-off run of CI judges every row at every corner again.
 | T | `signoff run signoff/threshold_array.toml` on the same working tree as P | extracted array |
 | C | `bash .ci/run` on a clean clone of d3b08da with `../shared` beside it, an empty HOME and CI=true (6769 s, SIGNOFF FAIL on the window rows only) | extracted array |
 | K | `bash .ci/run` on a clean clone of c800583 with `../shared` beside it, an empty HOME and CI=true (4001 s, exit 0, SIGNOFF OPEN with every failing item listed in `signoff/pending`) | extracted array |
-| R | `signoff sim signoff/yelquant.toml gain --corner CORNER` and the same for `window`, one bench at one corner, on the working tree that became 4932863, where both read slow ramps (failure record 23) | extracted array |
+| R | `signoff sim signoff/yelquant.toml gain --corner CORNER` and the same for `window`, one bench at one corner, on the working tree that became d85a33d, where both read slow ramps (failure record 23) | extracted array |
 
 Run C, the clean-clone CI run of d3b08da on the extracted array, judged
 every row again: convert read every code with no late edge at all four
