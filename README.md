@@ -73,7 +73,7 @@ reasons. The sign-off run of CI judges every row at every corner again.
 | M | the same bench decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic, no mismatch |
 | T | `signoff run signoff/threshold_array.toml` on the same working tree as P | extracted array |
 | C | `bash .ci/run` on a clean clone of d3b08da with `../shared` beside it, an empty HOME and CI=true (6769 s, SIGNOFF FAIL on the window rows only) | extracted array |
-| K | `bash .ci/run` on a clean clone of c800583 with `../shared` beside it, an empty HOME and CI=true (4001 s, exit 0, SIGNOFF OPEN with every failing item listed in `signoff/pending`) | extracted array |
+| L | `bash .ci/run` on a clean clone of 6708b24 with `../shared` beside it, an empty HOME and CI=true (4410 s, exit 0, SIGNOFF OPEN with every failing item listed in `signoff/pending`) | extracted array |
 | R | `signoff sim signoff/yelquant.toml gain --corner CORNER` and the same for `window`, one bench at one corner, on the working tree that became d85a33d, where both read slow ramps (failure record 23) | extracted array |
 
 Run C, the clean-clone CI run of d3b08da on the extracted array, judged
@@ -85,15 +85,16 @@ ff_hot, the loop margin 55.8 degrees and above, startup 0 wrong codes at all
 four, power 585.8 uW and ripple 0 LSB; the swapped-steering fault was caught.
 Its window runs at tt, ss_cold and ff_hot ran out of time (failure record 22).
 The gain and window benches now read their figures from slow ramps, and their
-figures below come from run R, one run a corner. Run K, the clean-clone CI run
-of c800583, judged every row again. It gave run R's figures for the gain and
+figures below come from run R, one run a corner. Run L, the clean-clone CI run
+of 6708b24, judged every row again. It gave run R's figures for the gain and
 window rows (the high window margin missed at ss_hot only), and run C's for
 the other rows that both judged:
 0 wrong codes in convert, near and startup at all four corners, gate settling
 at most 0.23 mV, VBN spread at most 0.21 mV, the loop margin 55.8 degrees and
 above, power 585.8 uW and ripple 0 LSB. It also gave the copy spreads 0.092 to 0.098 % and the
 bit 5 unit spreads 0.51 to 0.55 % at nodes 1 to 4 and 0.70 % at node 0. The
-swapped-steering fault was caught (32 wrong codes at tt).
+swapped-steering fault, now judged on the ripple row, was caught: the
+mid-scale code read 16 LSB off at tt.
 
 The next table lists every row of the specification with its figure.
 
@@ -132,8 +133,9 @@ following table.
 The array's own configuration passes DRC, LVS and its span row, -0.15% to
 -0.16% (T), and its planted fault (a drain via shifted in the array layout)
 makes LVS fail in T, as the fault check requires. The converter's planted
-fault (swapped gates of one steering pair) is judged by the sign-off run of
-CI; no run of it on the drawn array is recorded here. `doc/crossings.rst` records the
+fault (swapped gates of one steering pair) is judged on the supply_ripple
+row, the shortest bench that it breaks: in run L, on the extracted array, the
+mid-scale code read 16 LSB off against the row's 1 LSB, so it was caught. `doc/crossings.rst` records the
 runs at the crossings of the supply, temperature and process ranges.
 
 ## 3. Use
@@ -151,13 +153,15 @@ Both need the tools of the machine image: ngspice, xschem, Magic, Netgen,
 Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command. Only a run whose last line is SIGNOFF PASS is signed off. `make check`
 installs the Python packages it needs (scipy and pytest) and prints
-`signoff/pending` at the end. Its wall time on 8 cores was 4001 s (67
-minutes) in run K, a clean-clone run of c800583: 2854 s for the rows and 1098
-s for the planted fault's convert run. With every core busy, each gain and
-window run took 71 to 105 s there, since both read slow ramps (failure record
-23), but each convert run on the extracted array took 29 to 36 minutes, each
-near run 22 to 26 and each startup run 6 to 22, so the wall time stays over
-its 30-minute aim and is listed. The run before, C on d3b08da with DC sweeps, took 6769 s.
+`signoff/pending` at the end. Its wall time on 8 cores was 4410 s (74
+minutes) in run L, a clean-clone run of 6708b24: 4092 s for the rows and 245
+s for the planted fault's ripple run. With every core busy, each gain and
+window run took 107 to 141 s there, since both read slow ramps (failure record
+23), but each convert run on the extracted array took 41 to 53 minutes, each
+near run 29 to 36 and each startup run 10 to 32, so the wall time stays over
+its 30-minute aim and is listed. Those three benches get 90 minutes before a
+time-out, since convert at ss_cold came within 7 minutes of the hour that it
+had in run L. The run before, C on d3b08da with DC sweeps, took 6769 s.
 
 Four more targets are run by hand, outside CI. `make layout` draws the array into
 `build/layout/threshold_array.gds`, `make layout-plot` redraws its picture in
