@@ -417,7 +417,9 @@ sweeps, in run D from slow ramps. The row is fullscale_gain, within 4%.
 
 The gain holds well inside its row at every crossing. With DC sweeps the gain
 testbench took 10 to 13 minutes a crossing, and run C was stopped after
-ff_cold_high; with ramps it took 34 to 52 s a crossing in run D.
+ff_cold_high; with ramps it took 34 to 52 s a crossing in run D. ss_cold and
+ss_cold_rc_low agree to every printed digit: the passives of the core are
+MIM capacitors, which a ramp of 0.5 nA/us barely charges.
 
 7. Failures and open items
 --------------------------

@@ -314,7 +314,7 @@ ramp is slow (1.1 V in 6.6 ms) because its charging current moves the edge
 (2.2 mV at 1.1 ms, 0.5 mV at 4.4 ms, at ss_hot). At ss_hot it read 48.95 and
 -45.74 mV against 48.6 and -45.7 mV from the sweeps of record 22. Each bench
 now takes 1 to 2 minutes a corner (``signoff sim signoff/yelquant.toml gain``
-and ``window`` at the four corners, extracted array; 71 to 105 s each in the
-clean-clone CI run of 6708b24), and both get 20 minutes. The window DC sweeps were
+and ``window`` at the four corners, extracted array; 107 to 141 s each with every
+core busy in the clean-clone CI run of 6708b24), and both get 20 minutes. The window DC sweeps were
 never finished at tt, ss_cold and ff_hot on the extracted array, so the ramps
 are compared with them at ss_hot only.

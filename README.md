@@ -91,7 +91,7 @@ window rows (the high window margin missed at ss_hot only), and run C's for
 the other rows that both judged:
 0 wrong codes in convert, near and startup at all four corners, gate settling
 at most 0.23 mV, VBN spread at most 0.21 mV, the loop margin 55.8 degrees and
-above, power 585.8 uW and ripple 0 LSB. It also gave the copy spreads 0.092 to 0.098 % and the
+above, power 585.8 uW and ripple 0 LSB. It also gave the copy spreads 0.091 to 0.098 % and the
 bit 5 unit spreads 0.51 to 0.55 % at nodes 1 to 4 and 0.70 % at node 0. The
 swapped-steering fault, now judged on the ripple row, was caught: the
 mid-scale code read 16 LSB off at tt.
