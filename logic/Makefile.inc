@@ -11,7 +11,7 @@ LOGIC_KIT       = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_s
 
 .PHONY: logic logic-clean
 
-logic: $(LOGIC_GATES) $(LOGIC_SPICE)
+logic: $(LOGIC_GATES) $(LOGIC_SPICE) $(LOGIC_BUILD)/yelquant_register.vvp
 
 # ============================================================================
 # Synthesis
@@ -30,5 +30,19 @@ $(LOGIC_GATES): $(LOGIC_SOURCE) logic/synth.tcl $(LOGIC_LIBERTY)
 $(LOGIC_SPICE): $(LOGIC_GATES) logic/to_spice.tcl $(LOGIC_KIT)
 	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) yosys -q -l $(LOGIC_BUILD)/to_spice.log -c logic/to_spice.tcl
 
+# ============================================================================
+# Co-simulation
+# ============================================================================
+
+# The transistor benches run the gate netlist in Icarus through ngspice's
+# d_cosim. The kit's cell models come first, so that the netlist, which has
+# no time scale of its own, takes theirs; d_cosim needs one.
+LOGIC_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+$(LOGIC_BUILD)/%.vvp: $(LOGIC_BUILD)/%.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s $* -o $@ \
+	  $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v $<
+
 logic-clean:
 	rm -f $(LOGIC_GATES) $(LOGIC_SPICE) $(LOGIC_BUILD)/synth.log $(LOGIC_BUILD)/to_spice.log
+	rm -f $(LOGIC_BUILD)/*.vvp

@@ -9,7 +9,7 @@ LOGIC_CASES       := tests/cases/logic_spread.par tests/cases/logic_extremes.par
 
 .PHONY: logic-top logic-cases logic-bench
 
-logic-top: $(LOGIC_TOP_GATES) $(LOGIC_TOP_SPICE)
+logic-top: $(LOGIC_TOP_GATES) $(LOGIC_TOP_SPICE) $(LOGIC_BUILD)/yelquant_logic.vvp
 
 logic-cases: $(LOGIC_CASES)
 
