@@ -18,15 +18,18 @@ cd2      D2    VSS 1.98f
 cd1      D1    VSS 1.98f
 cd0      D0    VSS 1.98f
 
-* inputs read at half the supply
-ainput   [CLK RST_N D5 D4 D3 D2 D1 D0] [clock reset d5 d4 d3 d2 d1 d0] register_input
-.model register_input adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+* Digital nodes need names of their own: ngspice folds case, so a digital
+* d5 would be the same node as the analog D5.
 
-aregister [clock reset d5 d4 d3 d2 d1 d0] [code5 code4 code3 code2 code1 code0] register_gates
+* inputs read at half the supply
+ainput   [CLK RST_N D5 D4 D3 D2 D1 D0] [clock reset bit5 bit4 bit3 bit2 bit1 bit0] register_input
+.model register_input adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+aregister [clock reset bit5 bit4 bit3 bit2 bit1 bit0] [word5 word4 word3 word2 word1 word0] register_gates
 .model register_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/yelquant_register.vvp"]
 
 * outputs with the flop's edge into its 2 fF load
-aoutput  [code5 code4 code3 code2 code1 code0] [CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] register_output
-.model register_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}
+aoutput  [word5 word4 word3 word2 word1 word0] [CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] register_output
+.model register_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=50p t_fall=50p
 .ends yelquant_register
