@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
 # threshold_array.tcl  Common-centroid unit array and its peripheral devices
 # ---------------------------------------------------------------------------
-# Unit groups, peripheral devices, sizes and nets are read from
-# xschem/threshold_array.devices, so the layout and the schematic cannot drift.
+# Unit groups, the unit halves' size, peripheral devices, sizes and nets are
+# read from xschem/threshold_array.devices, so the layout and the schematic
+# cannot drift.
 
 drc off
 snap internal
@@ -24,13 +25,14 @@ proc R {layer x0 y0 x1 y1} {
 # Device table
 # ---------------------------------------------------------------------------
 
-set ports {}; set groups {}; set devs {}
+set ports {}; set groups {}; set devs {}; set half {}
 set f [open xschem/threshold_array.devices]
 foreach line [split [read $f] \n] {
     set w [regexp -all -inline {\S+} $line]
     if {$w eq "" || [string index [lindex $w 0] 0] eq "#"} continue
     switch -- [lindex $w 0] {
         ports   { foreach p [lrange $w 1 end] { lappend ports [lindex [split $p :] 0] } }
+        half    { set half [lrange $w 1 3] }
         unit    { lappend groups [lrange $w 1 3] }
         default { lappend devs [lrange $w 0 8] }
     }
@@ -38,31 +40,47 @@ foreach line [split [read $f] \n] {
 close $f
 
 # ---------------------------------------------------------------------------
-# Unit cell: 2.0 x 31.15, drain at the top, VSS at the bottom
+# Unit cell: drain at the top, VSS at the bottom
 # ---------------------------------------------------------------------------
-# Diffusion x 0.27..1.27; gates A (VSS side) and B (drain side), 15 um each;
-# a VSS-tied p-tap island beside every contact row (latch-up); metal1 strips
-# across the cell at the contact rows (VSS) and two at each gate (VBN, VSS)
-# over a poly contact, which the top cell joins to one of them.
+# Diffusion HW wide from x 0.27; gates A (VSS side) and B (drain side), HL
+# each; a VSS-tied p-tap island beside every contact row (latch-up); metal1
+# strips across the cell at the contact rows (VSS) and two at each gate (VBN,
+# VSS) over a poly contact, which the top cell joins to one of them. Every x
+# right of the diffusion is kept from its right edge DX1, and every y above
+# gate A from that gate's top edge, so the spacings hold at any size.
 
-set H 31.15
-set PX 2.0
-set cy(vss) {0.09 0.26}; set cy(mid) {15.49 15.66}; set cy(drn) {30.91 31.08}
-set tapy(vss) {0.0 0.30}; set tapy(mid) {15.43 15.72}; set tapy(drn) {30.87 31.15}
-set m1y(vss) {0.0 0.30}; set m1y(mid) {15.46 15.69}; set m1y(drn) {30.88 31.11}
-set gate(A) {0.37 15.37}; set gate(B) {15.80 30.80}
-# gate strips: {VBN strip} {VSS strip} {contact at VBN} {contact at VSS}
-set gs(A) {{7.44 7.73} {8.20 8.49} {7.50 7.67} {8.26 8.43}}
-set gs(B) {{22.89 23.18} {23.65 23.94} {22.95 23.12} {23.71 23.88}}
+lassign $half hmodel HW HL
+if {$hmodel ne "nfet_01v8"} { error "the unit cell draws nfet_01v8 halves, not '$hmodel'" }
+
+# y0 plus each offset
+proc at {y0 args} { lmap d $args { expr {$y0 + $d} } }
+
+set DX0 0.27
+set DX1 [expr {$DX0 + $HW}]
+set XC  [expr {($DX0 + $DX1) / 2.0}]
+set PX  [expr {$DX1 + 0.73}]
+set YA  [expr {0.37 + $HL}]
+set YB  [expr {$YA + 0.43 + $HL}]
+set H   [expr {$YB + 0.35}]
+
+set cy(vss)   {0.09 0.26}; set cy(mid)   [at $YA 0.12 0.29]; set cy(drn)   [at $YB 0.11 0.28]
+set tapy(vss) {0.0 0.30};  set tapy(mid) [at $YA 0.06 0.35]; set tapy(drn) [at $YB 0.07 0.35]
+set m1y(vss)  {0.0 0.30};  set m1y(mid)  [at $YA 0.09 0.32]; set m1y(drn)  [at $YB 0.08 0.31]
+set gate(A) [list 0.37 $YA]; set gate(B) [at $YA 0.43 [expr {0.43 + $HL}]]
+
+# gate strips at mid-gate: {VBN strip} {VSS strip} {contact at VBN} {contact at VSS}
+set ym [expr {0.37 + $HL / 2.0}]
+set gs(A) [list [at $ym -0.43 -0.14] [at $ym 0.33 0.62] [at $ym -0.37 -0.20] [at $ym 0.39 0.56]]
+set gs(B) [lmap pair $gs(A) { at [expr {$HL + 0.45}] {*}$pair }]
 
 load $unit
-R ndiff 0.27 0 1.27 $H
+R ndiff $DX0 0 $DX1 $H
 foreach g {A B} {
     lassign $gate($g) y0 y1
-    R poly 0.14 $y0 1.86 $y1
+    R poly 0.14 $y0 [expr {$DX1 + 0.59}] $y1
     lassign $gs($g) vbn vss cb cs
-    R pc 1.50 [lindex $cb 0] 1.67 [lindex $cb 1]
-    R li 1.50 [expr {[lindex $cb 0] - 0.08}] 1.67 [expr {[lindex $cs 1] + 0.08}]
+    R pc [expr {$DX1 + 0.23}] [lindex $cb 0] [expr {$DX1 + 0.40}] [lindex $cb 1]
+    R li [expr {$DX1 + 0.23}] [expr {[lindex $cb 0] - 0.08}] [expr {$DX1 + 0.40}] [expr {[lindex $cs 1] + 0.08}]
     R m1 0 [lindex $vbn 0] $PX [lindex $vbn 1]
     R m1 0 [lindex $vss 0] $PX [lindex $vss 1]
 }
@@ -71,15 +89,15 @@ foreach g {A B} {
 foreach k {vss mid drn} {
     lassign $cy($k) y0 y1
     set v [expr {$k eq "vss"}]
-    R ndc 0.37 $y0 1.17 $y1
-    R li 0.29 [expr {$v ? 0 : $y0}] 1.25 [expr {$v ? 0.27 : $y1}]
-    R psd 1.54 [lindex $tapy($k) 0] 2.0 [lindex $tapy($k) 1]
-    R psc 1.685 $y0 1.855 $y1
-    R li 1.605 [expr {$v ? 0 : $y0 - 0.02}] 1.935 [expr {$y1 + 0.02}]
-    R mcon 1.685 [expr {$y0 + $v * 0.01}] 1.855 [expr {$y1 + $v * 0.01}]
+    R ndc [expr {$DX0 + 0.10}] $y0 [expr {$DX1 - 0.10}] $y1
+    R li [expr {$DX0 + 0.02}] [expr {$v ? 0 : $y0}] [expr {$DX1 - 0.02}] [expr {$v ? 0.27 : $y1}]
+    R psd [expr {$DX1 + 0.27}] [lindex $tapy($k) 0] $PX [lindex $tapy($k) 1]
+    R psc [expr {$DX1 + 0.415}] $y0 [expr {$DX1 + 0.585}] $y1
+    R li [expr {$DX1 + 0.335}] [expr {$v ? 0 : $y0 - 0.02}] [expr {$DX1 + 0.665}] [expr {$y1 + 0.02}]
+    R mcon [expr {$DX1 + 0.415}] [expr {$y0 + $v * 0.01}] [expr {$DX1 + 0.585}] [expr {$y1 + $v * 0.01}]
     R m1 0 [lindex $m1y($k) 0] $PX [lindex $m1y($k) 1]
 }
-R mcon 0.685 0.10 0.855 0.27
+R mcon [expr {$XC - 0.085}] 0.10 [expr {$XC + 0.085}] 0.27
 
 # ---------------------------------------------------------------------------
 # Placement: point-symmetric pairs, groups interleaved
@@ -180,22 +198,23 @@ for {set r 0} {$r < $NR} {incr r} {
         if {$r % 2} { getcell $unit v } else { getcell $unit }
         set n $cell($r,$c)
         foreach g {A B} {
-            set at [lindex $gs($g) [expr {$n eq "" ? 3 : 2}]]
-            U $r $c mcon 1.50 [lindex $at 0] 1.67 [lindex $at 1]
+            set contact [lindex $gs($g) [expr {$n eq "" ? 3 : 2}]]
+            U $r $c mcon [expr {$DX1 + 0.23}] [lindex $contact 0] [expr {$DX1 + 0.40}] [lindex $contact 1]
         }
         if {$n eq ""} {
-            U $r $c li 0.655 0.0 0.885 31.08
+            U $r $c li [expr {$XC - 0.115}] 0.0 [expr {$XC + 0.115}] [expr {$H - 0.07}]
             continue
         }
         set ch [expr {$r % 2 ? $r : $r + 1}]
         set t $trk($ch,$n)
         set X [expr {$c * $PX}]
+        set yd [lindex $cy(drn) 0]
         if {$r % 2} {
-            R li [expr {$X + 1.01}] $t [expr {$X + 1.24}] [expr {$base($r) + $H - 30.91}]
-            R mcon [expr {$X + 1.04}] [expr {$t + 0.03}] [expr {$X + 1.21}] [expr {$t + 0.20}]
+            R li [expr {$X + $DX1 - 0.26}] $t [expr {$X + $DX1 - 0.03}] [expr {$base($r) + $H - $yd}]
+            R mcon [expr {$X + $DX1 - 0.23}] [expr {$t + 0.03}] [expr {$X + $DX1 - 0.06}] [expr {$t + 0.20}]
         } else {
-            R li [expr {$X + 0.30}] [expr {$base($r) + 30.91}] [expr {$X + 0.53}] [expr {$t + 0.23}]
-            R mcon [expr {$X + 0.33}] [expr {$t + 0.03}] [expr {$X + 0.50}] [expr {$t + 0.20}]
+            R li [expr {$X + $DX0 + 0.03}] [expr {$base($r) + $yd}] [expr {$X + $DX0 + 0.26}] [expr {$t + 0.23}]
+            R mcon [expr {$X + $DX0 + 0.06}] [expr {$t + 0.03}] [expr {$X + $DX0 + 0.23}] [expr {$t + 0.20}]
         }
     }
 }
@@ -385,7 +404,7 @@ set xend [expr {max($x, $xright + 3.0)}]
 # Write
 # ---------------------------------------------------------------------------
 
-puts "threshold_array: [llength $groups] groups, $total units, $NR x $NC cells, \
+puts "threshold_array: [llength $groups] groups, $total units, $NR x $NC cells of $PX x $H um, \
       [format %.1f [expr {$xend - $xleft}]] x [format %.1f [expr {$ytop - $yt + $WMAX + 0.4}]] um"
 file mkdir build/layout
 gds write build/layout/$top.gds
