@@ -69,6 +69,7 @@ signoff: all
 check: setup all
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo; echo "Run times (doc/ci_times.py):"; $(PYTHON) doc/ci_times.py build/signoff/yelquant || status=1; \
 	  echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 convert: setup all

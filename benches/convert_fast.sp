@@ -2,13 +2,13 @@
 * ---------------------------------------------------------------------------
 * convert_fast.sp  Every integer input, latched 0.9 us after its step
 * ---------------------------------------------------------------------------
-* Steps are held to 10 ns and the trapezoidal method is damped slightly, since
-* 50 ns steps read wrong codes at tt (failure record 25). KLU shortens the
-* runs on the extracted array.
-.options num_threads=1 xmu=0.45 klu
+* The output register runs in Icarus from its gate netlist (failure record
+* 29), so the steps follow the analog core alone. KLU shortens the runs on the
+* extracted array.
+.options num_threads=1 klu
 .include spice/yelquant_core.spice
 .include spice/yelquant.spice
-.include build/logic/yelquant_register.spice
+.include spice/yelquant_register_cosim.spice
 .include benches/rig.inc
 .include benches/convert_fast_steps.inc
 
@@ -24,8 +24,12 @@ vreset   RST_N 0 pwl(0 0 1u 0 1.001u {vdd})
 .control
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-+ v(iref) v(xdut.xcore.vcn) v(xdut.xcore.vcp) v(xdut.xcore.vg)
-tran 10n 70.2u
++ v(iref) v(xdut.xcore.vcn) v(xdut.xcore.vcp) v(xdut.xcore.vg) v(iin)
+* The bridges of the co-simulated register would cut the truncation
+* tolerance to 1 for the whole circuit. The analog core keeps its default.
+set xtrtol=7
+tran 10n 70.2u 0 50n
+rusage time
 let code5 = v(code5)
 let code4 = v(code4)
 let code3 = v(code3)
@@ -42,8 +46,9 @@ let vbn = v(iref)
 let vcn = v(xdut.xcore.vcn)
 let vcp = v(xdut.xcore.vcp)
 let gate = v(xdut.xcore.vg)
+let pin = v(iin)
 set wr_singlescale
 set wr_vecnames
-wrdata convert_fast.dat code5 code4 code3 code2 code1 code0 d5 d4 d3 d2 d1 d0 vbn vcn vcp gate
+wrdata convert_fast.dat code5 code4 code3 code2 code1 code0 d5 d4 d3 d2 d1 d0 vbn vcn vcp gate pin
 .endc
 .end

@@ -2,13 +2,13 @@
 * ---------------------------------------------------------------------------
 * near.sp  Inputs either side of the major transitions
 * ---------------------------------------------------------------------------
-* Steps are held to 10 ns and the trapezoidal method is damped slightly, since
-* 50 ns steps read wrong codes at tt (failure record 25). KLU shortens the
-* runs on the extracted array.
-.options num_threads=1 xmu=0.45 klu
+* The output register runs in Icarus from its gate netlist (failure record
+* 29), so the steps follow the analog core alone. KLU shortens the runs on the
+* extracted array.
+.options num_threads=1 klu
 .include spice/yelquant_core.spice
 .include spice/yelquant.spice
-.include build/logic/yelquant_register.spice
+.include spice/yelquant_register_cosim.spice
 .include benches/rig.inc
 .include benches/near_steps.inc
 
@@ -27,7 +27,11 @@ vreset   RST_N 0 pwl(0 0 1u 0 1.001u {vdd})
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 + v(iref) v(xdut.xcore.vcn) v(xdut.xcore.vcp) v(xdut.xcore.vg)
-tran 20n 90u 0 10n
+* The bridges of the co-simulated register would cut the truncation
+* tolerance to 1 for the whole circuit. The analog core keeps its default.
+set xtrtol=7
+tran 20n 90u 0 50n
+rusage time
 let code5 = v(code5)
 let code4 = v(code4)
 let code3 = v(code3)

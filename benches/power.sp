@@ -2,9 +2,10 @@
 * ---------------------------------------------------------------------------
 * power.sp  Supply power at 32 LSB over ten conversions
 * ---------------------------------------------------------------------------
-* Steps are held to 10 ns and the trapezoidal method is damped slightly, since
-* 50 ns steps read wrong codes at tt (failure record 25). KLU shortens the
-* runs on the extracted array.
+* The register stays as its extracted kit cells here, so that their supply
+* current counts. Steps are held to 10 ns and the trapezoidal method is damped
+* slightly, since the cells rang under the trapezoidal rule (failure record
+* 25). KLU shortens the runs on the extracted array.
 .options num_threads=1 xmu=0.45 klu
 .include spice/yelquant_core.spice
 .include spice/yelquant.spice

@@ -2,13 +2,13 @@
 * ---------------------------------------------------------------------------
 * startup.sp  Codes from 60 to 80 us after the supply starts to rise
 * ---------------------------------------------------------------------------
-* Steps are held to 10 ns and the trapezoidal method is damped slightly, since
-* 50 ns steps read wrong codes at tt (failure record 25). KLU shortens the
-* runs on the extracted array.
-.options num_threads=1 xmu=0.45 klu
+* The output register runs in Icarus from its gate netlist (failure record
+* 29), so the steps follow the analog core alone. KLU shortens the runs on the
+* extracted array.
+.options num_threads=1 klu
 .include spice/yelquant_core.spice
 .include spice/yelquant.spice
-.include build/logic/yelquant_register.spice
+.include spice/yelquant_register_cosim.spice
 .include benches/rig.inc
 
 .param period=2u latch=1.8u ramp=10u
@@ -24,7 +24,11 @@ vreset   RST_N 0 pwl(0 0 12u 0 12.001u {vdd})
 
 .control
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20n 80.2u 0 10n
+* The bridges of the co-simulated register would cut the truncation
+* tolerance to 1 for the whole circuit. The analog core keeps its default.
+set xtrtol=7
+tran 20n 80.2u 0 50n
+rusage time
 let code5 = v(code5)
 let code4 = v(code4)
 let code3 = v(code3)

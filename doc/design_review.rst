@@ -288,3 +288,91 @@ after the changes were built. The table gives each finding and its state.
        4 sigma of the base offset with it.
      - mc_comparator bench (trip current sigma 0.064 to 0.084 LSB before this
        change)
+
+5. Review of the converter with the drawn array
+-----------------------------------------------
+
+The converter with the drawn threshold array was reviewed by reading its
+netlists, records and datasheet, and by slow input ramps of the core kept
+apart from the benches. A further reviewer then read the repair plan for the
+first two findings (H1 to H5). The table gives each finding, its severity and
+its state. An open finding names the part of the work that takes it, and
+stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 52
+
+   * - Ref
+     - Failing case
+     - Severity
+     - State
+   * - G1
+     - A decision kicks the shared clamp lines and the trip replica by about
+       45 mV, which pushes the comparator above it back for about 3 us.
+     - high
+     - open; taken by the quiet shared lines (TR, VBL and VBH driven from a
+       low impedance) with a bench that flips D5 and prints each shared
+       line's excursion as the current that it moves at node 5
+   * - G2
+     - Without regeneration, 17 of 85 latch edges in slow ramps at tt saw a
+       decision between 20 and 80 % of VDD.
+     - high
+     - open; taken by the regenerating comparator (the bound on decision
+       time of F4), after G1
+   * - G3
+     - The near bench steps to the nominal transitions, which lie 0.05 to
+       0.2 LSB above the real ones, so no comparator is near its trip point.
+     - high
+     - open; taken by the near bench rebuilt to find each transition in the
+       same run and to count decisions resting between 20 and 80 % of VDD
+   * - G4
+     - Calibration and conversion see different thresholds, and the
+       agreement row, an rms over 63 transitions, hides a single one far off.
+     - medium-high
+     - open; taken by the calibration on transistors, with a row on the
+       largest single difference between model and core
+   * - G5
+     - The search decides each trial on one sample of a chattering decision.
+     - medium
+     - open; taken by the calibration on transistors, after G1 and G2
+   * - G6
+     - CI took 5120 s of the 7200 s that a landing allows.
+     - medium
+     - STATE_G6
+   * - G7
+     - The datasheet quoted the input pin voltage from a run that did not
+       save it.
+     - low
+     - built: the convert bench writes v(IIN) and prints its lowest and
+       highest level over the latch edges with the input at each
+       (pin_low_v, pin_high_v); the datasheet quotes the range from the
+       clean-clone CI run at each corner
+   * - H1
+     - Lines of each comparator's own would still be tied to the shared trip
+       replica, and each node kicks its own line.
+     - high
+     - open; taken with G1 (lines driven from a low impedance, with their
+       start-up time and current in the budgets)
+   * - H2
+     - VBN, VG and VCP move nodes by more than the hysteresis holds, and the
+       pin's kick reaches every copy through VCP.
+     - high
+     - open; taken with G1 (every shared line's limit stated in nA at the
+       deciding node, and a VCP line of the input cascode's own)
+   * - H3
+     - Supply ripple near 31.5 LSB can toggle D5 faster than the lower bits
+       follow.
+     - high
+     - open; taken with G2 (ripple response at the trip point under h/2, and
+       a ripple case in the near bench)
+   * - H4
+     - The hysteresis is in neither the calibration budget nor the model.
+     - medium
+     - open; taken with G2 and the calibration on transistors (h carried
+       per comparator in the model, DNL in both sweep directions)
+   * - H5
+     - The calibration has 8 spare cycles, too few for more samples a trial.
+     - medium
+     - open; taken with G5 (the two samples of a trial must agree, inside
+       128 cycles)

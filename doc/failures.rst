@@ -278,6 +278,18 @@ with Gear it did not finish within 60 minutes. None of these fits the time of
 a CI run, so the resized unit is not kept, and the row stays listed until the
 register's simulation is made robust (register_output_spikes).
 
+Attempt 2 re-landed units of two 1.2/18 halves once the transient benches
+co-simulated the register (record 29). The size now comes from one ``half``
+row of ``xschem/threshold_array.devices``, which both the schematic script and
+the layout script read, and the layout's unit cell is drawn from it (2.2 x
+37.15 um against 2.0 x 31.15 um). With the half row set back to 1/15 the new
+script gave the committed layout exactly (no layer differed in an XOR in
+KLayout). The array's configuration passed DRC, LVS and its planted fault,
+at 383.1 x 356.7 um. ``signoff sim signoff/yelquant.toml mc_array --corner tt
+--samples 40`` gave 0.44 % at node 0 and 0.38 to 0.59 % for the five bit 5
+weights, so the row is met. With the array's units alone resized, the bias
+lines drifted (record 30).
+
 22. Window bench out of time on the extracted array
 ---------------------------------------------------
 
@@ -400,3 +412,60 @@ file failed with "bad name trip_0_0" in the logic bench. The model now splits
 each name itself. Icarus also takes a string parameter only as a literal, so
 the benches hand the parameter file over by a macro and by the run folder's
 default name.
+
+28. Continuous integration over its time
+----------------------------------------
+
+The clean-clone CI run of 97cae3b took 5120 s on 8 cores: 3048 s for the rows
+and 2025 s for the planted faults. With every core busy each convert run took
+22 to 27 minutes, each near run 16 to 18, startup 6 to 11 at three corners and
+34 at tt, the agreement bench 11 minutes and each model sample about 2, and the
+model's planted fault reran its 40 samples in about 35 minutes.
+
+The register's kit cells held every transient bench to 10 ns steps (record
+25), and the model's block decks simulated the whole core with the extracted
+array in states of 12 to 30 us for every sample. Reading the netlist is not
+the cost: a 0.2 us excerpt of the convert deck with the sign-off command's own
+ngspice settings spent 10 s in subcircuit and parameter expansion and 4 s in
+parsing.
+
+The register is now co-simulated (record 29), the model takes its parameters
+from lean block decks, and each bench's run time is printed in the CI log by
+``doc/ci_times.py``. TABLE_28
+
+29. Co-simulated register read undefined codes
+----------------------------------------------
+
+The first convert run with the register in Icarus through ``d_cosim`` read
+CODE5 at half the supply at every latch edge, and D5 stood at 3.28 V. The
+digital nodes inside the subcircuit were named ``d5`` and ``code5``, and
+ngspice folds case, so each was the same node as the analog pin ``D5`` or
+``CODE5``: the output bridge drove the decisions. A register alone in a small
+deck, built the same way, turned every logic 1 into the undefined level. The
+digital nodes now have names of their own (``bit5``, ``word5``), and the small
+deck latched every code.
+
+The next runs took as long as the transistor register. ngspice lowers the
+truncation tolerance from 7 to 1 for the whole circuit once any XSPICE device
+is present, so the analog core took far more time points. The decks now set
+``xtrtol=7``, which keeps the default that every bench was signed off with.
+With that, ``signoff sim`` of the convert deck at tt read every code with no
+late edge, 0.011 mV of gate settling and 0.18 mV of VBN spread, both with
+50 ns and 100 ns as the largest step, the same figures as the transistor
+register. A 12 us excerpt took 915 time points against about 1840 with the
+10 ns limit, but the whole run still took 24.5 minutes with eleven
+simulations sharing the eight cores, since the core's own decisions and the
+expansion of record 28 set most of the time.
+
+30. Bias lines drifted with the array's units alone resized
+------------------------------------------------------------
+
+With the array's unit halves at 1.2/18 and the bias generator's and trim DAC's
+unit replicas left at 1/15, power read 578.5 against 585.9 uW at tt, and
+window_high_margin read 55.2 against 74.4 mV at tt and -51.0 against -45.7 mV
+at ss_hot (``signoff sim signoff/yelquant.toml window --corner CORNER``,
+extracted array). The replicas set the currents that follow VBN, and they no
+longer matched the units. They are now 1.2/18 as well, which gave 585.8 uW,
+74.15 mV at tt and -45.8 mV at ss_hot, with the copy gain spreads at 0.091 to
+0.098 % and fullscale_gain at -0.127 % at tt and -0.089 % at ss_hot.
+

@@ -129,6 +129,9 @@ def convert_table(codes, period=PERIOD, latch=LATCH, gate_moves=GATE_MOVES, late
                                       (bump + 0.1e-6, 0.002), (bump + 0.11e-6, 0), (1, 0)])
     columns["vcp"] = np.full(time.size, 0.8)
     columns["gate"] = gate_wave(time, gate_moves, period)
+
+    # the pin rises 1 mV a step, from 0.40 V at the first latch edge
+    columns["pin"] = 0.40 + 1e-3 * (time - latch) / period
     return columns
 
 
@@ -149,6 +152,7 @@ CONVERT_FIGURES = [
     "late_edges_input_lsb", "gate_settling_mv", "gate_settling_input_lsb",
     "vbn_excursion_mv", "vbn_input_lsb", "vcn_excursion_mv", "vcn_input_lsb",
     "vcp_excursion_mv", "vcp_input_lsb",
+    "pin_low_v", "pin_low_input_lsb", "pin_high_v", "pin_high_input_lsb",
 ]
 
 
@@ -168,6 +172,10 @@ def test_convert_clean(tmp_path):
     assert values["vcn_excursion_mv"] == pytest.approx(2.0, rel=1e-3)
     assert values["vcn_input_lsb"] == order[7]
     assert values["vcp_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert values["pin_low_v"] == pytest.approx(0.40, abs=1e-6)
+    assert values["pin_low_input_lsb"] == order[0]
+    assert values["pin_high_v"] == pytest.approx(0.40 + 1e-3 * (len(order) - 1), abs=1e-6)
+    assert values["pin_high_input_lsb"] == order[-1]
 
 
 def test_convert_gate_peak_in_either_order(tmp_path):
@@ -223,7 +231,7 @@ def test_convert_wrong_codes_worst_not_first(tmp_path):
 
 def test_convert_reordered_columns_and_env_vdd(tmp_path):
     order = ["time", "gate", "code0", "vbn", "d2", "code1", "code2", "vcp", "code3",
-             "code4", "code5", "d0", "d1", "d3", "d4", "d5", "vcn"]
+             "code4", "code5", "d0", "d1", "d3", "d4", "d5", "pin", "vcn"]
     write_convert(tmp_path, conversion_order(), order=order)
     values = figures(post(tmp_path, *CONVERT, vdd="1.8"))
     assert values["code_errors"] == 0
@@ -260,6 +268,10 @@ def test_convert_failures(tmp_path):
     columns = ["time"] + CODES + DECISIONS + ["vcn", "vcp", "gate"]
     write_convert(tmp_path, conversion_order(), order=columns)
     failure(post(tmp_path, *CONVERT, "--vdd", "1.8"), "no column 'vbn'")
+
+    columns = ["time"] + CODES + DECISIONS + ["vbn", "vcn", "vcp", "gate"]
+    write_convert(tmp_path, conversion_order(), order=columns)
+    failure(post(tmp_path, *CONVERT, "--vdd", "1.8"), "no column 'pin'")
 
     columns = ["time"] + CODES + DECISIONS[1:] + ["vbn", "vcn", "vcp", "gate"]
     write_convert(tmp_path, conversion_order(), order=columns)
@@ -465,7 +477,7 @@ def near_table(codes, late=()):
 
 def write_near(folder, codes, late=(), names=None):
     columns = near_table(codes, late)
-    names = names or list(columns)
+    names = names or [key for key in columns if key != "pin"]
     return write_table(folder / "near.dat", names, [columns[key] for key in names])
 
 

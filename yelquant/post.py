@@ -98,15 +98,24 @@ def read_codes(table, edges, vdd):
 def convert(options, name="convert.dat"):
     check_timing(options)
     vdd = supply(options)
-    columns = ["time"] + CODE_COLUMNS + DECISION_COLUMNS + BIAS_COLUMNS + ["gate"]
+    columns = ["time"] + CODE_COLUMNS + DECISION_COLUMNS + BIAS_COLUMNS + ["gate", "pin"]
     table = read_table(data_dir() / name, columns)
-    time = table["time"]
 
     order = conversion_order()
     edges = options.offset + np.arange(len(order)) * options.period + options.latch
     codes = read_codes(table, edges, vdd)
     print("codes read: " + " ".join(str(code) for code in codes))
-    return conversion_figures(order, codes, table, edges, vdd)
+    return conversion_figures(order, codes, table, edges, vdd) + pin_figures(order, table, edges)
+
+
+def pin_figures(inputs, table, edges):
+    """Range of the input pin voltage over the latch edges, with its inputs."""
+    levels = sample_levels(table["time"], table["pin"], edges)
+    low, high = int(np.argmin(levels)), int(np.argmax(levels))
+    return [("pin_low_v",        float(levels[low])),
+            ("pin_low_input_lsb",  inputs[low]),
+            ("pin_high_v",       float(levels[high])),
+            ("pin_high_input_lsb", inputs[high])]
 
 
 def conversion_figures(inputs, codes, table, edges, vdd):
