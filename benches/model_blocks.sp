@@ -1,22 +1,24 @@
 * Yelquant model parameter bench
 * ---------------------------------------------------------------------------
-* model_blocks.sp  Copy gains, weights, injection and trips at forced nodes
+* model_blocks.sp  Model parameters of one sample, nodes held then released
 * ---------------------------------------------------------------------------
 * The core is wired as in yelquant_core, except that every comparison node is
-* held by a source and the steering is driven from sources. A first run ramps
-* the nodes to find each comparator's trip voltage. A second holds each node
-* there and steps the core through its states (benches/model_states.inc), so
-* the current that a node pushes into its source is the current that it
-* would integrate at the trip point. Both are transient runs, because on the
-* extracted array every operating point and every DC sweep point falls back on
-* gmin stepping (failure record 23), while a transient starts each point
-* from the last. One deck serves every state, so that all of them see the
-* same mismatch draw.
-* Gear integration, because under the trapezoidal rule the current of a
-* source that holds a capacitive node rings from point to point.
+* held by a source through a switch and the steering is driven from sources.
+* A first run ramps the held nodes to find each comparator's trip voltage. A
+* second holds each node there and steps the core through its states
+* (benches/model_states.inc), so the current that a node pushes into its
+* source is the current that it would integrate at the trip point. The
+* switches then open and a current step on each node gives the comparators'
+* decision delays. One deck serves every parameter, so that all of them see
+* one mismatch draw.
+* Both runs are transient. On the extracted array every operating point and
+* every DC sweep point falls back on gmin stepping (failure records 23 and
+* 24), while a transient starts each point from the last. Gear integration,
+* because under the trapezoidal rule the current of a source that holds a
+* capacitive node rings from point to point.
 .options num_threads=1 klu method=gear
 
-.param vlow=0.55 vhigh={vdd - 0.45} ramp=80u
+.param vlow=0.55 vhigh={vdd - 0.45} ramp=40u
 
 vsupply  VSUP 0 {vdd}
 rsupply  VSUP VDD 1
@@ -61,22 +63,36 @@ rbit2    TS2 T2 100
 rbit1    TS1 T1 100
 rbit0    TS0 T0 100
 
-* estimated wire loads, as in the core
+* estimated wire loads, as in the core, and the steering gates that each
+* decision drives there (a pair per lower node, 4 um LVT at most)
 cwire_vg  VG  VSS 2p
 cwire_vcp VCP VSS 0.3p
 cwire_vbl VBL VSS 0.1p
 cwire_vbh VBH VSS 0.1p
+cload5    C5  VSS 60f
+cload4    C4  VSS 40f
+cload3    C3  VSS 25f
+cload2    C2  VSS 15f
+cload1    C1  VSS 8f
+cload0    C0  VSS 20f
 
 * ---------------------------------------------------------------------------
-* Forced nodes and states
+* Held nodes and states
 * ---------------------------------------------------------------------------
-* The ramp runs once through the comparators' window, at 10 mV/us at 1.8 V.
-vforce5  N5 0 pwl(0 {vlow} 10u {vlow} {10u + ramp} {vhigh})
-vforce4  N4 0 pwl(0 {vlow} 10u {vlow} {10u + ramp} {vhigh})
-vforce3  N3 0 pwl(0 {vlow} 10u {vlow} {10u + ramp} {vhigh})
-vforce2  N2 0 pwl(0 {vlow} 10u {vlow} {10u + ramp} {vhigh})
-vforce1  N1 0 pwl(0 {vlow} 10u {vlow} {10u + ramp} {vhigh})
-vforce0  N0 0 pwl(0 {vlow} 10u {vlow} {10u + ramp} {vhigh})
+* The ramp runs once through the comparators' window, at 20 mV/us at 1.8 V.
+.model hold sw vt={vdd / 2} vh=0 ron=1 roff=1e15
+shold5   N5 F5 HOLD 0 hold
+shold4   N4 F4 HOLD 0 hold
+shold3   N3 F3 HOLD 0 hold
+shold2   N2 F2 HOLD 0 hold
+shold1   N1 F1 HOLD 0 hold
+shold0   N0 F0 HOLD 0 hold
+vforce5  F5 0 pwl(0 {vlow} 2u {vlow} {2u + ramp} {vhigh})
+vforce4  F4 0 pwl(0 {vlow} 2u {vlow} {2u + ramp} {vhigh})
+vforce3  F3 0 pwl(0 {vlow} 2u {vlow} {2u + ramp} {vhigh})
+vforce2  F2 0 pwl(0 {vlow} 2u {vlow} {2u + ramp} {vhigh})
+vforce1  F1 0 pwl(0 {vlow} 2u {vlow} {2u + ramp} {vhigh})
+vforce0  F0 0 pwl(0 {vlow} 2u {vlow} {2u + ramp} {vhigh})
 
 .include model_states.inc
 
@@ -87,7 +103,7 @@ set wr_vecnames
 * ---------------------------------------------------------------------------
 * Trip voltage of each comparator
 * ---------------------------------------------------------------------------
-tran 0.1u 90u 0 1u
+tran 0.2u 42u 0 1u
 let half = vecmax(v(vsup)) / 2
 meas tran trip5 find v(n5) when v(c5) = $&half rise=1
 meas tran trip4 find v(n4) when v(c4) = $&half rise=1
@@ -101,6 +117,7 @@ echo "trip_voltage_3 = $&trip3"
 echo "trip_voltage_2 = $&trip2"
 echo "trip_voltage_1 = $&trip1"
 echo "trip_voltage_0 = $&trip0"
+rusage totiter traniter trantime
 alter @vforce5[pwl] = [ 0 $&trip5 1 $&trip5 ]
 alter @vforce4[pwl] = [ 0 $&trip4 1 $&trip4 ]
 alter @vforce3[pwl] = [ 0 $&trip3 1 $&trip3 ]
@@ -109,11 +126,11 @@ alter @vforce1[pwl] = [ 0 $&trip1 1 $&trip1 ]
 alter @vforce0[pwl] = [ 0 $&trip0 1 $&trip0 ]
 
 * ---------------------------------------------------------------------------
-* States
+* States and delays
 * ---------------------------------------------------------------------------
 * Each node's current into its source, and the pin currents, over the
-* state sequence.
-tran 0.5u 748u 0 1u
+* states, then the decisions after the release.
+tran 0.5u $&stop 0 2u
 let reference = i(vref_pin)
 let input = i(vin_pin)
 let node5 = i(vforce5)
@@ -123,6 +140,49 @@ let node2 = i(vforce2)
 let node1 = i(vforce1)
 let node0 = i(vforce0)
 wrdata model_states.dat reference input node5 node4 node3 node2 node1 node0
+let half = vecmax(v(vsup)) / 2
+meas tran rise5 when v(c5) = $&half rise=1 from=$&step_up
+meas tran rise4 when v(c4) = $&half rise=1 from=$&step_up
+meas tran rise3 when v(c3) = $&half rise=1 from=$&step_up
+meas tran rise2 when v(c2) = $&half rise=1 from=$&step_up
+meas tran rise1 when v(c1) = $&half rise=1 from=$&step_up
+meas tran rise0 when v(c0) = $&half rise=1 from=$&step_up
+meas tran fall5 when v(c5) = $&half fall=1 from=$&step_down
+meas tran fall4 when v(c4) = $&half fall=1 from=$&step_down
+meas tran fall3 when v(c3) = $&half fall=1 from=$&step_down
+meas tran fall2 when v(c2) = $&half fall=1 from=$&step_down
+meas tran fall1 when v(c1) = $&half fall=1 from=$&step_down
+meas tran fall0 when v(c0) = $&half fall=1 from=$&step_down
+meas tran before5 max v(c5) from=$&quiet to=$&step_up
+meas tran before0 max v(c0) from=$&quiet to=$&step_up
+let rise_5 = rise5 - step_up
+let rise_4 = rise4 - step_up
+let rise_3 = rise3 - step_up
+let rise_2 = rise2 - step_up
+let rise_1 = rise1 - step_up
+let rise_0 = rise0 - step_up
+let fall_5 = fall5 - step_down
+let fall_4 = fall4 - step_down
+let fall_3 = fall3 - step_down
+let fall_2 = fall2 - step_down
+let fall_1 = fall1 - step_down
+let fall_0 = fall0 - step_down
+echo "rise_5 = $&rise_5"
+echo "rise_4 = $&rise_4"
+echo "rise_3 = $&rise_3"
+echo "rise_2 = $&rise_2"
+echo "rise_1 = $&rise_1"
+echo "rise_0 = $&rise_0"
+echo "fall_5 = $&fall_5"
+echo "fall_4 = $&fall_4"
+echo "fall_3 = $&fall_3"
+echo "fall_2 = $&fall_2"
+echo "fall_1 = $&fall_1"
+echo "fall_0 = $&fall_0"
+let supply = vecmax(v(vsup))
+echo "supply = $&supply"
+echo "low_before_5 = $&before5"
+echo "low_before_0 = $&before0"
 rusage totiter traniter trantime
 .endc
 .end

@@ -17,8 +17,8 @@ from yelquant.measure import MeasureError
 from yelquant.model import (
     LSB, NODES, UNIT, codes_from_bits, comparator_delays, core_transitions, linearity,
     nominal_injection, nominal_trip, nominal_weight, parameters, ramp_source, read_printed,
-    read_sweep, rms_difference, state_levels, transitions_from_codes, window_times,
-    write_parameters,
+    read_sweep, rms_difference, state_levels, transitions_from_codes, trim_trips,
+    window_times, write_parameters,
 )
 import model_states
 
@@ -152,6 +152,34 @@ def test_weight_on_a_node_that_a_bit_does_not_steer_fails():
                    {node: 30e-9 for node in range(NODES)})
 
 
+def test_trips_at_every_code_from_the_bit_sums():
+    bits = {0: 30e-9, 1: 61e-9, 2: 124e-9, 3: 262e-9}
+    trip = {code: 1e-6 + sum(step for bit, step in bits.items() if code >> bit & 1)
+            for code in range(16)}
+    measured = {code: trip[code] for code in (8,) + model_states.CODES}
+    recovered = trim_trips(measured)
+    for code in range(16):
+        assert recovered[code] == pytest.approx(trip[code], abs=1e-15)
+    # the step from code 7 to code 8 carries the bit 3 error
+    assert recovered[8] - recovered[7] == pytest.approx(262e-9 - 30e-9 - 61e-9 - 124e-9)
+
+
+def test_trim_codes_that_do_not_fix_every_bit_fail():
+    with pytest.raises(MeasureError):
+        trim_trips({0: 0.0, 1: 1e-9, 3: 3e-9, 2: 2e-9, 8: 8e-9})
+    with pytest.raises(MeasureError):
+        trim_trips({0: 0.0, 1: 1e-9, 8: 8e-9})
+
+
+def test_trim_states_change_one_bit_at_a_time():
+    codes = [state[2] for state in model_states.states() if state[0].startswith("trim")]
+    previous = model_states.MIDDLE
+    for code in codes:
+        assert bin(code ^ previous).count("1") == 1
+        previous = code
+    assert model_states.RELEASED[2] == codes[-1]
+
+
 def test_trip_far_from_its_design_value_fails():
     gains, trips, weights, injections = nominal_blocks()
     trips[2][8] += 2 * LSB
@@ -200,11 +228,11 @@ def test_short_state_data_fails():
 def test_delays_from_printed_edges():
     printed = {"supply": 1.8, "low_before_5": 0.0, "low_before_0": 0.0}
     for node in range(NODES):
-        printed[f"rise_{node}"] = 1e-6 + 10e-9 + 30e-9
-        printed[f"fall_{node}"] = 2e-6 + 10e-9 + 50e-9
+        printed[f"rise_{node}"] = 10e-9 + 30e-9
+        printed[f"fall_{node}"] = 10e-9 + 50e-9
     delays = comparator_delays(printed)
     assert delays[3] == pytest.approx(40e-9)
-    printed["rise_2"] = 0.9e-6
+    printed["rise_2"] = 5e-9
     with pytest.raises(MeasureError):
         comparator_delays(printed)
     del printed["rise_2"]

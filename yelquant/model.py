@@ -111,6 +111,31 @@ def _mean(time, wave, start, end):
     return float(area / (end - start))
 
 
+def trim_states():
+    """State that holds each measured trim code, mid-code in the base state."""
+    states = {code: f"trim{code}" for code in model_states.CODES}
+    states[MIDDLE] = "base"
+    return states
+
+
+def trim_trips(measured):
+    """Trip at every trim code from the trips at the measured codes.
+
+    The DAC's bit branches are separate current sinks into the node
+    cascode's source, so the trip at any code is the trip at code 0 plus a
+    step for each bit set. The measured codes must fix the five terms.
+    """
+    codes = sorted(measured)
+    design = np.array([[1.0] + [(code >> bit) & 1 for bit in range(model_states.TRIM_BITS)]
+                       for code in codes])
+    if len(codes) != design.shape[1] or abs(np.linalg.det(design)) < 0.5:
+        raise MeasureError(f"trim codes {codes} do not fix code 0 and every bit")
+    terms = np.linalg.solve(design, np.array([measured[code] for code in codes]))
+    return {code: float(terms[0] + sum(terms[bit + 1] for bit in range(model_states.TRIM_BITS)
+                                       if (code >> bit) & 1))
+            for code in range(CODES)}
+
+
 def parameters(levels, delays):
     """Model parameters from the state levels and the comparator delays.
 
@@ -136,11 +161,11 @@ def parameters(levels, delays):
         values[f"copy_gain_{node}"] = check_near(f"copy gain {node}", gains[node], 1.0,
                                                  GAIN_SPREAD)
 
-    # trips against trim code
+    # trips against trim code, each code the sum of its bits
     for node in range(NODES):
-        for code in range(CODES):
-            state = levels[f"trim{code}"]
-            trip = gains[node] * state["input"] - state[f"node{node}"]
+        measured = {code: gains[node] * levels[name]["input"] - levels[name][f"node{node}"]
+                    for code, name in trim_states().items()}
+        for code, trip in trim_trips(measured).items():
             values[f"trip_{node}_{code}"] = check_near(
                 f"trip {node} at code {code}", trip, nominal_trip(node, code),
                 TRIP_SPREAD * LSB)
@@ -178,7 +203,7 @@ def parameters(levels, delays):
     return values
 
 
-def comparator_delays(printed, step_up=1e-6, step_down=2e-6, edge=20e-9):
+def comparator_delays(printed, step_up=0.0, step_down=0.0, edge=model_states.EDGE):
     """Mean of the rise and fall delay of each comparator, from the edge middles."""
     delays = {}
     for node in (NODES - 1, 0):
@@ -216,7 +241,7 @@ def read_printed(text):
 
 
 def write_parameters(path, values):
-    lines = ["# model parameters from benches/model_blocks.sp and benches/model_delay.sp",
+    lines = ["# model parameters from benches/model_blocks.sp",
              f"{'reference':<16}{values['reference']:.9g}"]
     for node in range(NODES - 1, -1, -1):
         lines.append(f"{'copy_gain_' + str(node):<16}{values[f'copy_gain_{node}']:.9g}")
@@ -419,14 +444,13 @@ def run_deck(folder, deck, name, extra=()):
 
 
 def block_parameters(folder):
-    """Run both block decks and return the model parameters and trip voltages."""
+    """Run the block deck and return the model parameters and trip voltages."""
     log = run_deck(folder, BENCHES / "model_blocks.sp", "model_blocks",
                    extra=[BENCHES / "model_states.inc"])
     printed = read_printed(log)
     trip_voltages = [_printed(printed, f"trip_voltage_{node}") for node in range(NODES)]
     levels = state_levels(read_table(folder / "model_states.dat"))
-    log = run_deck(folder, BENCHES / "model_delay.sp", "model_delay")
-    delays = comparator_delays(read_printed(log))
+    delays = comparator_delays(printed)
     return parameters(levels, delays), trip_voltages
 
 
@@ -486,6 +510,10 @@ def model_bench(folder):
     figures += [(f"trip{node}_mid_error_lsb",
                  (values[f"trip_{node}_{MIDDLE}"] - nominal_trip(node, MIDDLE)) / LSB)
                 for node in range(NODES)]
+    for node in range(NODES):
+        steps = np.diff([values[f"trip_{node}_{code}"] for code in range(CODES)]) / LSB
+        figures += [(f"trim{node}_step_lsb", float(np.mean(steps))),
+                    (f"trim{node}_largest_step_lsb", float(np.max(steps)))]
     figures += [(f"delay{node}_ns", 1e9 * values[f"delay_{node}"]) for node in range(NODES)]
     figures += [(f"trip_voltage{node}_v", voltage) for node, voltage in enumerate(trip_voltages)]
     return figures
