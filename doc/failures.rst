@@ -469,3 +469,40 @@ longer matched the units. They are now 1.2/18 as well, which gave 585.8 uW,
 74.15 mV at tt and -45.8 mV at ss_hot, with the copy gain spreads at 0.091 to
 0.098 % and fullscale_gain at -0.127 % at tt and -0.089 % at ss_hot.
 
+31. Model parameter decks slow under the simulator's HSPICE mode
+----------------------------------------------------------------
+
+Each sample of the model bench took about 207 s of CPU at tt (``signoff sim
+signoff/yelquant.toml model --corner tt``, extracted array, two samples side
+by side): 141 s for the block deck and 56 s for the delay deck. On the whole
+core with its nodes held, a DC sweep took 45.7 s for six points, since every
+point fell back on gmin stepping, and each operating point after a logic
+change took about 5 s (325 iterations). In the transient states each edge of a
+control restarted the time step at about 2 ns, so a state needed 20 to 30
+points of about five Newton iterations each. The sign-off command's start-up
+file selects the HSPICE-compatible mode, in which every operating point runs
+the full search. Without that mode the same sweep converged from point to
+point, but reading the netlist took 155 s in place of 13 s.
+
+The block and delay decks are now one transient deck a sample, so every
+parameter sees one mismatch draw. Each state is sized to its measured
+settling (18 states and 173 us against 30 states and 648 us), the trims at
+all 16 codes are rebuilt from mid-code and codes 0, 1, 3 and 7 (one bit
+turned on at a time), and the decision delays come from the same run after
+the hold switches open. Rebuilt codes stayed within 1 nA of the full set on
+one draw at tt. The deck took 104 s at tt, and 40 samples cost about 95 CPU s
+each, which is short of the few tens of seconds aimed at. The 40 samples gave
+a calibrated DNL of 0.265 LSB and INL of 0.268 LSB, the agreement bench 0.024
+LSB rms, and the planted fault a nominal DNL of 1.03 LSB (all on the array of
+1/15 halves, before attempt 2 of record 21).
+
+The mismatch benches of the trim DACs and the comparators ran in no row and
+are no longer run in CI, since the model bench now prints each node's trim
+steps and its threshold error at mid-code for every sample. Rows of the
+project's own hold each threshold error inside the trim's reach and each trim
+step under 1/16 LSB. The largest step, from code 7 to code 8, reads 0.078 to
+0.086 LSB at tt against a mean step of about 0.061 LSB, so the step rows are
+listed as missed, with no attempt made yet. A 1 mV error in the held trip
+voltage moves a threshold by about 4 nA (0.008 LSB), which accounts for the 3
+to 10 nA by which mid-code thresholds moved from the old deck.
+
