@@ -2,12 +2,12 @@
 * ---------------------------------------------------------------------------
 * calibrate.sp  Power-up with calibration, then every integer input
 * ---------------------------------------------------------------------------
-* Steps are held to 10 ns and the trapezoidal method is damped slightly, as
-* in the convert bench. KLU shortens the runs on the extracted array.
-.options num_threads=1 xmu=0.45 klu
+* The whole logic runs in Icarus, so the steps follow the analog core alone.
+* KLU shortens the runs on the extracted array.
+.options num_threads=1 klu
 .include spice/yelquant_core.spice
 .include spice/yelquant_top.spice
-.include build/logic/yelquant_logic.spice
+.include spice/yelquant_logic_cosim.spice
 .include benches/sources.inc
 .include benches/calibrate_steps.inc
 
@@ -44,7 +44,7 @@ save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.trim2_3) v(xdut.trim2_2) v(xdut.trim2_1) v(xdut.trim2_0)
 + v(xdut.trim1_3) v(xdut.trim1_2) v(xdut.trim1_1) v(xdut.trim1_0)
 + v(xdut.trim0_3) v(xdut.trim0_2) v(xdut.trim0_1) v(xdut.trim0_0)
-tran 20n 438u 0 10n
+tran 20n 438u 0 100n
 
 * calibration end, and each trim bit as left by the engine
 * 0.8 V lies under half of the lowest supply, and a measure takes no vector

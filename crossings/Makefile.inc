@@ -91,8 +91,9 @@ stretch: netlists logic stimulus layout
 
 CALIBRATE_CORNERS ?= tt,ss_cold
 
-# The engine calibrates the transistor converter once after power-up, and
-# every integer input is then converted, on the extracted array.
+# The engine, co-simulated in Icarus, calibrates the transistor converter once
+# after power-up, and every integer input is then converted, on the extracted
+# array.
 calibrate: netlists logic logic-top stimulus layout
 	@mkdir -p build
 	signoff sim crossings/calibrate.toml calibrate --corner $(CALIBRATE_CORNERS) -j 2 \

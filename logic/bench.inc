@@ -18,7 +18,8 @@ logic-cases: $(LOGIC_CASES)
 # ============================================================================
 
 # The sign-off benches simulate only the register's own netlist. The whole
-# logic's netlist serves the logic bench and the calibrated power-up run.
+# logic's netlist serves the logic bench, and its Icarus build the calibrated
+# power-up run.
 $(LOGIC_TOP_GATES): $(LOGIC_TOP_SOURCES) logic/synth.tcl $(LOGIC_LIBERTY)
 	mkdir -p $(LOGIC_BUILD)
 	LOGIC_TOP=yelquant_logic LOGIC_SOURCES="$(LOGIC_TOP_SOURCES)" TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) \
