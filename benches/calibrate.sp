@@ -44,6 +44,9 @@ save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.trim2_3) v(xdut.trim2_2) v(xdut.trim2_1) v(xdut.trim2_0)
 + v(xdut.trim1_3) v(xdut.trim1_2) v(xdut.trim1_1) v(xdut.trim1_0)
 + v(xdut.trim0_3) v(xdut.trim0_2) v(xdut.trim0_1) v(xdut.trim0_0)
+* The simulator lowers trtol from 7 to 1 for any XSPICE device, which shortens
+* every step of the analog core. Restore the default of the other benches.
+set xtrtol=7
 tran 20n 438u 0 100n
 
 * calibration end, and each trim bit as left by the engine
