@@ -96,12 +96,15 @@ The pins of the converter (yelquant_top) are given in the next table.
      -
    * - IIN
      - analog input
-     - input current, 0 to 32 uA drawn out of the pin, which sat at 0.42 V
-       at tt (run N, convert testbench, extracted array)
+     - input current, 0 to 32 uA drawn out of the pin, which sat at 0.38 V
+       (code 63) to 0.51 V (code 0) at tt, 0.31 to 0.43 V at ss_cold, 0.48
+       to 0.64 V at ss_hot and 0.46 to 0.62 V at ff_hot over the latch edges
+       (run P, convert testbench, extracted array)
    * - IREF
      - analog input
      - reference current of 10 uA into the pin, which sat at 0.82 V at tt
-       (run N, convert testbench, extracted array)
+       (run N, convert testbench, extracted array before the units were
+       resized)
    * - CLK
      - input
      - conversion clock, 500 kHz; CODE is latched on the rising edge
@@ -230,10 +233,13 @@ The following rules must be kept at the pins.
 Every row of the specification and every row of the project's own is judged
 by ``signoff run signoff/yelquant.toml`` in CI. The next table gives each
 row's limit and its worst figure over the corners that the row names, from
-the clean-clone CI run N (section 12). Transistor figures simulate the drawn
+the clean-clone CI run P (section 12). Transistor figures simulate the drawn
 threshold array from its extracted capacitance, with the other analog leaves
-as schematics with junction areas and estimated wire loads, and the register's
-kit cells extracted from the kit's layouts. The corners are tt (1.8 V, 27 C),
+as schematics with junction areas and estimated wire loads. The register runs
+in Icarus from its gate netlist through ngspice's ``d_cosim``, with its pin
+loads as capacitors, except in the power testbench, which simulates its kit
+cells extracted from the kit's layouts. The full-scale gain figures were read
+again from run P's data with the measure mended in failure record 32. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C),
 with the kit's high passives at the slow corners and its low ones at ff_hot.
 
@@ -267,7 +273,7 @@ does not name.
      - extracted array
    * - supply_power
      - at most 600 uW
-     - 585.9
+     - 585.8
      - 
      - 
      - 
@@ -281,10 +287,10 @@ does not name.
      - extracted array
    * - fullscale_gain
      - within 4 %
-     - -0.149
-     - -0.122
-     - -0.102
-     - -0.096
+     - -0.117
+     - -0.126
+     - -0.089
+     - -0.070
      - extracted array
    * - loop_phase_margin, 0.5 uA
      - at least 45 deg
@@ -316,28 +322,28 @@ does not name.
      - merged schematic, not run in CI
    * - dnl_calibrated
      - within 0.5 LSB
-     - 0.283
+     - 0.359
      - 
      - 
      - 
      - model, 40 samples
    * - inl_calibrated
      - within 0.75 LSB
-     - 0.286
+     - 0.342
      - 
      - 
      - 
      - model, 40 samples
    * - dnl_uncalibrated (stretch)
      - within 0.5 LSB
-     - 0.471
+     - 0.615 (missed)
      - 
      - 
      - 
      - model, 40 samples
    * - model_agreement
      - at most 0.2 LSB rms
-     - 0.031
+     - 0.026
      - 
      - 
      - 
@@ -386,8 +392,11 @@ does not name.
      - routed logic
 
 The project's own rows cover the settling of each conversion, the comparison
-window and the matching budgets. They are given in the next table, from the
-same run.
+window, the matching budgets and the reach and step of the trims. They are
+given in the next table, from the same run. A trimmable row holds a node's
+threshold error at mid-code inside what its trim can remove, and a step row
+holds every step of a trim between neighbouring codes under 1/16 LSB, so that
+the residual after the search stays within its budget of 1/32 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -409,17 +418,17 @@ same run.
      - extracted array
    * - convert_gate_settling
      - at most 0.5 mV
-     - 0.012
-     - 0.029
-     - 0.227
-     - 0.017
+     - 0.011
+     - 0.024
+     - 0.226
+     - 0.015
      - extracted array
    * - convert_vbn_spread
      - at most 0.5 mV
-     - 0.183
-     - 0.208
-     - 0.186
-     - 0.194
+     - 0.150
+     - 0.162
+     - 0.136
+     - 0.159
      - extracted array
    * - near_far_codes
      - 0 codes
@@ -437,17 +446,17 @@ same run.
      - extracted array
    * - window_low_margin
      - at least 0 mV
-     - 225.0
-     - 124.7
-     - 49.0
-     - 252.6
+     - 233.3
+     - 152.2
+     - 54.0
+     - 255.0
      - extracted array
    * - window_high_margin
      - at least 0 mV
-     - 74.4
-     - 48.1
-     - -45.7 (missed)
-     - 52.0
+     - 74.2
+     - 47.9
+     - -45.8 (missed)
+     - 51.9
      - extracted array
    * - copy0 to copy5_gain_spread
      - sigma at most 0.1 %
@@ -458,35 +467,52 @@ same run.
      - schematic, 40 samples
    * - weight5_node1 to node4_unit_spread
      - sigma at most 0.6 %
-     - 0.51 to 0.55
+     - 0.38 to 0.59
      - 
      - 
      - 
      - extracted array, 40 samples
    * - weight5_node0_unit_spread
      - sigma at most 0.6 %
-     - 0.70 (missed)
+     - 0.44
      - 
      - 
      - 
      - extracted array, 40 samples
+   * - trip0 to trip5_trimmable
+     - -7/16 to +8/16 LSB
+     - -0.237 to +0.091
+     - 
+     - 
+     - 
+     - model, 40 samples
+   * - trim0 to trim5_step
+     - at most 1/16 LSB
+     - 0.086 (missed)
+     - 
+     - 
+     - 
+     - model, 40 samples
 
 6. Linearity
 ------------
 
 DNL and INL come from the real-number model (``model/yelquant_model.sv``),
-whose parameters each mismatch sample takes from its own block testbenches
-at tt on the extracted array. ``benches/model_blocks.sp`` holds every
-comparison node at its comparator's trip voltage and steps the core through
-its states in one transient run, which gives the copy gains, every steered
-weight, each injection group and each comparator's trip current at every trim
-code. ``benches/model_delay.sp`` gives each comparator's decision delay at
-0.5 LSB of overdrive. The model then runs in Icarus with the calibration
-logic, once with the trims at mid-code and once calibrated, and reads its 63
-transitions from a sweep in steps of 1/1000 LSB. INL is taken after endpoint
-offset and gain correction.
+whose parameters each mismatch sample takes from its own block testbench at
+tt on the extracted array. ``benches/model_blocks.sp`` holds every block
+once, so that all parameters of a sample see one mismatch draw. A short ramp
+of the held comparison nodes finds each comparator's trip voltage. The nodes
+are then held there while the core steps through its states in one transient
+run, which gives the copy gains, every steered weight, each injection group
+and each comparator's trip current at mid-code and at trim codes 0, 1, 3 and
+7. The trips at all 16 codes are the trip at code 0 plus one step for each
+bit set. The hold switches then open and a current step on each node gives
+the comparator's decision delay at 0.5 LSB of overdrive. The model then
+runs in Icarus with the calibration logic, once with the trims at mid-code
+and once calibrated, and reads its 63 transitions from a sweep in steps of
+1/1000 LSB. INL is taken after endpoint offset and gain correction.
 
-The next table gives the worst figures of the 40 fixed-seed samples of run N.
+The next table gives the worst figures of the 40 fixed-seed samples of run P.
 
 .. list-table::
    :header-rows: 1
@@ -499,31 +525,36 @@ The next table gives the worst figures of the 40 fixed-seed samples of run N.
      - Row
    * - DNL after calibration
      - within 0.5 LSB
-     - 0.283 (sample 6)
-     - 0.069
+     - 0.359 (sample 20)
+     - 0.054
      - dnl_calibrated, met
    * - INL after calibration
      - within 0.75 LSB
-     - 0.286 (sample 6)
-     - 0.047
+     - 0.342 (sample 20)
+     - 0.041
      - inl_calibrated, met
    * - DNL before calibration
      - within 0.5 LSB
-     - 0.471 (sample 20)
-     - 0.082
-     - dnl_uncalibrated (stretch), met
+     - 0.615 (sample 20)
+     - 0.050
+     - dnl_uncalibrated (stretch), missed
    * - INL before calibration
      - none
-     - 0.466
-     - 0.081
+     - 0.598
+     - 0.045
      - printed only
 
+In run N, with the units of 1/15 halves and the two block decks of before,
+the same rows read 0.283, 0.286 and 0.471 LSB. Sample 20 was the worst
+before calibration then as well. The rise has not been traced yet, and the
+stretch row stands on the pending list.
+
 The model's transitions agree with those of the transistor core at tt within
-0.031 LSB rms (row model_agreement, run N). The core's transitions are read
+0.026 LSB rms (row model_agreement, run P). The core's transitions are read
 from slow input ramps around each of the model's transitions, on the
-extracted array. In run N the core's major transitions at 15.5 and 31.5 LSB
-came 0.145 and 0.166 LSB earlier than the model's, an effect that the
-model's static parameters do not capture.
+extracted array. In run P the core's major transitions at 15.5 and 31.5 LSB
+came 0.110 and 0.130 LSB earlier than the model's, an effect that the
+model's static parameters do not capture (finding G4 of the design review).
 
 7. Calibration on transistors
 -----------------------------
@@ -532,28 +563,27 @@ The ``calibrate`` target powers the transistor converter up with CAL_EN high
 and RST_N held low for 60 us after the supply and the reference are up,
 lets the engine calibrate, and then converts every integer input once, in
 the order of the convert testbench, from 310 us (``benches/calibrate.sp``,
-through ``crossings/calibrate.toml``). The whole logic runs as its Yosys
-netlist on the kit's cells, extracted from their layouts, beside the
-extracted array. It prints the time at which CAL_DONE rose, each trim bit
-and the codes read.
+through ``crossings/calibrate.toml``). The whole logic runs in Icarus from its
+Yosys netlist on the kit's functional cell models, through ngspice's
+``d_cosim``, beside the extracted array. Its inputs carry the pin loads of
+the kit's typical Liberty, and its trim, injection and isolation outputs
+drive the analog switches through 6.8 kOhm for the flops' drive. It prints
+the time at which CAL_DONE rose, each trim bit and the codes read.
 
-Run K at tt converted every integer input to its code after calibration,
-with no decision edge in the last 0.3 us before a latch, gate settling of
-0.012 mV and a VBN spread of 0.18 mV over the 64 latch edges. Every trim
-ended at mid-code (1000b), since without mismatch each comparator's threshold
-at mid-code lies less than one trim step below its injected current. Each comparator's decision
-toggled three to nine times during its own search, so the engine searched
-every trim. VBN moved by 0.79 mV when INJ was first set, and by 0.04 to
-0.07 mV at each later change of INJ, with unused injection units steered into
-VDD (review finding F7). It sat 0.2 mV low during calibration and was back
-within 0.005 mV of its converting level at CAL_DONE, 8 cycles after CAL fell
-(case C2).
-
-The run was voided by a measure of the deck that the simulator refused (the
-CAL_DONE time was read from a derived vector), so its codes were read by the
-convert testbench's script from the run's own data, by hand. The measure now
-reads CAL_DONE itself. The run took 105 minutes beside the CI run and needs
-3.7 GB. The run at ss_cold was not made (design failures record, entry 26).
+In run L at tt CAL_DONE rose at 299.8 us, every trim ended at mid-code
+(1000b), and every integer input read its own code after calibration, with
+no decision edge in the last 0.3 us before a latch, gate settling of 0.011 mV
+and a VBN spread of 0.18 mV over the 64 latch edges. Without mismatch each
+comparator's threshold at mid-code lies less than one trim step below its
+injected current, so mid-code is the expected result. Run K, with the whole
+logic as extracted kit cells, gave the same trims and codes. In run K each
+comparator's decision toggled three to nine times during its own search, and
+VBN moved by 0.79 mV when INJ was first set and by 0.04 to 0.07 mV at each
+later change of INJ, with unused injection units steered into VDD (review
+finding F7). It sat 0.2 mV low during calibration and was back within
+0.005 mV of its converting level at CAL_DONE, 8 cycles after CAL fell (case
+C2). Run L took 30 minutes and 2.1 GB, against 105 minutes and 3.7 GB for
+run K. No run was made at ss_cold or with mismatch.
 
 8. Crossings
 ------------
@@ -576,7 +606,7 @@ crossings record (Corner crossings, sections 1 to 7).
 
 The calibration engine and the output register are synthesisable
 SystemVerilog (``rtl/``), mapped by Yosys onto sky130_fd_sc_hd in 2546 um2
-(232 cells, 58 of them flops, in the synthesis of run N). The stock
+(232 cells, 58 of them flops, in the synthesis of run P). The stock
 OpenROAD flow places and routes them in a
 100 um square and times the routed design with its extracted parasitics at
 the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, with 5 % derate on
@@ -599,9 +629,11 @@ outputs at 29 points from reset, without a clock, to after CAL_DONE.
 
 The threshold array with its reference mirror is drawn in Magic Tcl
 (``layout/threshold_array.tcl``) as one common-centroid unit array with
-dummies, of 110140 um2 (run N). Its own sign-off configuration
-(``signoff/threshold_array.toml``) passed DRC and LVS in run N, and
-simulates its extracted netlist. The layout, drawn by ``make layout-plot``
+dummies. Each unit is two 1.2/18 halves in series, drawn as a cell of 2.2 x
+37.15 um whose size the device table sets for the schematic and the layout
+alike. The array measures 383.1 x 356.7 um (136322 um2). Its own sign-off
+configuration (``signoff/threshold_array.toml``) passed DRC and LVS in run P,
+and simulates its extracted netlist. The layout, drawn by ``make layout-plot``
 from the same script, is shown below.
 
 .. image:: threshold_array_layout.png
@@ -611,7 +643,7 @@ from the same script, is shown below.
 ----------
 
 The curves below are drawn by ``doc/plots.py`` (``make plots``) from the
-folder of run N.
+folder of run P.
 
 The loop gain of the regulated-cascode input loop, opened at the follower
 gate, at 0.5 uA and 32 uA and the four corners, is shown below. Schematic
@@ -641,9 +673,11 @@ difference of their transitions, is shown below.
 12. Runs
 --------
 
-Every figure in this datasheet names one of the runs in the next table. Run N
-took 5120 s on 8 cores, against the 30 minutes that CI aims at: 3048 s for
-the rows and 2025 s for the three planted faults, each of which was caught.
+Every figure in this datasheet names one of the runs in the next table. Run P
+took WALL_P on 8 cores, against the 30 minutes that CI aims at and the 45 that
+it must never pass: ROWS_P for the rows and FAULTS_P for the three planted
+faults, each of which was caught. Failure record 28 gives each testbench's
+run time in it.
 
 .. list-table::
    :header-rows: 1
@@ -652,11 +686,20 @@ the rows and 2025 s for the three planted faults, each of which was caught.
    * - Run
      - Command
      - Netlist
-   * - N
-     - ``bash .ci/run`` on a clean clone of 97cae3b with ``../shared``
+   * - P
+     - ``bash .ci/run`` on a clean clone of 77036a4 with ``../shared``
        beside it, an empty HOME and CI=true
-     - extracted array, schematic leaves, extracted register cells; model;
-       routed logic
+     - extracted array, schematic leaves, register co-simulated (extracted
+       kit cells in the power testbench); model; routed logic
+   * - N
+     - ``bash .ci/run`` on a clean clone of 97cae3b, the same way
+     - extracted array of 1/15 unit halves, schematic leaves, extracted
+       register cells; model of two block decks; routed logic
+   * - L
+     - ``signoff sim crossings/calibrate.toml calibrate --corner tt`` on
+       a820b7a
+     - extracted array, schematic leaves, the whole logic co-simulated in
+       Icarus
    * - K
      - ``make calibrate CALIBRATE_CORNERS=tt`` on 97cae3b, codes read from its
        data by ``python3 -m yelquant.post convert --period 2u --latch 1.8u
@@ -681,18 +724,24 @@ with its reason, and CI prints that list.
    * - Item
      - State
    * - window_high_margin
-     - -45.7 mV at ss_hot against 0 mV. The high clamp sits above the copy cascode's edge at 1.62 V and 125 C. Three attempts are in the design failures record, and every code is still read at ss_hot.
-   * - weight5_node0_unit_spread
-     - sigma 0.70 % against 0.6 %. The other four bit 5 weights give 0.51 to 0.55 %. One attempt (larger units) is recorded; two more are not made yet.
+     - -45.8 mV at ss_hot against 0 mV. The high clamp sits above the copy cascode's edge at 1.62 V and 125 C. Three attempts are in the design failures record, and every code is still read at ss_hot.
+   * - trim0_step to trim5_step
+     - the step from trim code 7 to code 8 is 0.072 to 0.087 LSB against 1/16 LSB over the 40 samples, while the mean step is about 0.061 LSB. No attempt is made yet.
+   * - dnl_uncalibrated (stretch)
+     - 0.615 LSB at sample 20 against 0.5 LSB; not traced yet (section 6).
+   * - ci_wall_time
+     - CI took WALL_P in run P, against 45 minutes at the most (section 12 and failure record 28).
+   * - review findings G1 to G5 and H1 to H5
+     - the quiet shared lines, the regenerating comparator, the near testbench at the real transitions and the calibration that sees the conversion thresholds are not built (design review, section 5).
    * - register_sparkle_codes
      - an input a few nA from a major transition can latch 63 for 31 or 32. The bound on each comparator's decision time and the register's correction are not built.
    * - codes_1msps (stretch)
      - not run in CI; 1 wrong code at ss_hot and at ff_hot on the merged schematic.
-   * - ci_wall_time
-     - CI takes longer than its 30-minute aim (section 12).
    * - crossing_ff_hot_low_convert
      - the convert testbench at ff 1.62 V 125 C ran only with an earlier testbench and bias generator.
    * - register_output_spikes
-     - a code flop's output can change between clock edges in simulation; the next edge latches the right code.
+     - with its kit cells simulated, a code flop's output could change between clock edges; the next edge latched the right code. Only the power testbench still simulates the cells.
    * - calibration_power_up_run
-     - calibrated power-up run at tt only, not at ss_cold (section 7)
+     - calibrated power-up run at tt only, not at ss_cold or with mismatch (section 7).
+   * - logic_timing_125c
+     - the logic is timed at the kit's 100 C Liberty, the hottest it has.

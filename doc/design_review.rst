@@ -48,7 +48,9 @@ the named bench in ``signoff/yelquant.toml``.
      - The unit and copy sizes did not give the matching sigmas of the budget.
      - medium
      - Units of 30 um2 and at least 1 um wide, copies of about 1500 um2.
-     - model rows with 40 mismatch samples (not built yet, pending)
+       The units are now two 1.2/18 halves, 43 um2 (failure record 21).
+     - copy and weight spread rows of mc_mirror and mc_array, and the model
+       rows, each over 40 mismatch samples
    * - R5
      - The supply budget left out the dump and the loop driver, 0.50 to 0.64
        mW against 0.6 mW.
@@ -78,8 +80,9 @@ the named bench in ``signoff/yelquant.toml``.
      - medium
      - Block parameters at forced nodes, ripple delay from one short
        transient. Operating points fall back on gmin stepping on the extracted
-       array, so the forced states are segments of one transient run.
-     - model bench, about 110 CPU seconds a sample alone at tt
+       array, so the forced states and the delay steps are segments of one
+       transient run (failure record 31).
+     - model bench, about 95 CPU seconds a sample at tt
    * - R10
      - The input loop could not settle a 62 LSB step in 0.6 us on the static
        current.

@@ -454,8 +454,18 @@ late edge, 0.011 mV of gate settling and 0.18 mV of VBN spread, both with
 50 ns and 100 ns as the largest step, the same figures as the transistor
 register. A 12 us excerpt took 915 time points against about 1840 with the
 10 ns limit, but the whole run still took 24.5 minutes with eleven
-simulations sharing the eight cores, since the core's own decisions and the
-expansion of record 28 set most of the time.
+simulations sharing the eight cores, since the core's own steps and
+decisions set most of the time points. Near and convert at tt took 17 and 23
+minutes beside three other runs, as before, startup 15 minutes against 34,
+and ripple 99 s against 4.6 minutes alone.
+
+The calibrated power-up was moved to the whole logic in Icarus the same way,
+with the input loads of the kit's typical Liberty and 6.8 kOhm in series
+with each trim, injection and isolation line for the flops' drive. With the
+tolerance cut to 1 it took 76 minutes for 45303 time points at tt, and with
+``xtrtol=7`` 30 minutes for 19599 points and 2.1 GB, against 105 minutes and
+3.7 GB for the logic as kit cells (``signoff sim crossings/calibrate.toml
+calibrate --corner tt``). Both read the same CAL_DONE time, trims and codes.
 
 30. Bias lines drifted with the array's units alone resized
 ------------------------------------------------------------
@@ -505,4 +515,18 @@ step under 1/16 LSB. The largest step, from code 7 to code 8, reads 0.078 to
 listed as missed, with no attempt made yet. A 1 mV error in the held trip
 voltage moves a threshold by about 4 nA (0.008 LSB), which accounts for the 3
 to 10 nA by which mid-code thresholds moved from the old deck.
+
+32. Full-scale gain read on a flicker of D0
+-------------------------------------------
+
+The clean-clone CI run of 77036a4 gave fullscale_gain of -1.68 % at ff_hot
+against -0.096 % in the run of 97cae3b, within its 4 % limit. Its data showed
+T63 read at 30.70 uA, where the code steps from 61 to 62: while D1 rose, D0
+fell and rose again four times within 3 nA, and the measure took the first
+rise of D0 with D5 to D1 high as T63. The code reached 63 only at 31.20 uA.
+The measure now takes the last such rise, after which the code stays at 63,
+and a test case with one flick of D0 checks it. Read again from the same
+run's data, the row gives -0.117, -0.126, -0.089 and -0.070 % at tt,
+ss_cold, ss_hot and ff_hot. The flicker itself is the unbounded decision of
+finding G2 in the design review.
 

@@ -400,7 +400,7 @@ def test_loop(tmp_path):
     failure(post(tmp_path, "loop"), "pair")
 
 
-def write_gain(folder, t63=31.555e-6, upper_bits=True):
+def write_gain(folder, t63=31.555e-6, upper_bits=True, flick=False):
     # thresholds halfway between sweep points, where interpolation is exact
     sweep = np.linspace(0.0, 1e-6, 101)
     d0 = np.where(sweep >= 0.245e-6, VDD, 0.0)
@@ -409,6 +409,9 @@ def write_gain(folder, t63=31.555e-6, upper_bits=True):
     # codes 60 to 63 across 30 uA to 32 uA, D0 also rises into code 61
     sweep = np.linspace(30e-6, 32e-6, 201)
     code = np.select([sweep < 30.25e-6, sweep < 30.75e-6, sweep < t63], [60, 61, 62], 63)
+    if flick:
+        # D0 flicks back high for one point as D1 rises into code 62
+        code[np.flatnonzero(sweep >= 30.75e-6)[1]] = 63
     bits = [VDD * ((code >> bit) & 1) for bit in range(6)]
     names = ["iin", "d0", "d1", "d2", "d3", "d4", "d5"]
     if not upper_bits:
@@ -426,6 +429,10 @@ def test_gain(tmp_path):
     write_gain(tmp_path, t63=30.905e-6)
     values = figures(post(tmp_path, "gain", "--iref", "10u", "--vdd", "1.8"))
     assert values["fullscale_error_pct"] == pytest.approx(-1.0968, abs=1e-3)
+
+    write_gain(tmp_path, flick=True)
+    values = figures(post(tmp_path, "gain", "--iref", "10u", "--vdd", "1.8"))
+    assert values["t63_ua"] == pytest.approx(31.555, abs=1e-4)
 
 
 def test_gain_failures(tmp_path):

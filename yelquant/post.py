@@ -267,8 +267,9 @@ def gain(options):
     low = read_table(folder / "gain_low.dat", [INPUT, "d0"])
     t1 = transition(low[INPUT], low["d0"], vdd, rising=True)
 
-    # D0 also rises into code 61 on the way up, so T63 is the first D0 rise
-    # with D5 to D1 already high.
+    # D0 also rises into code 61 on the way up, and it can flick high while
+    # the 61 to 62 transition settles, so T63 is the last D0 rise with D5 to
+    # D1 already high, the one after which the code stays at 63.
     upper = ["d5", "d4", "d3", "d2", "d1"]
     high = read_table(folder / "gain_high.dat", [INPUT, "d0"] + upper)
     t63 = None
@@ -276,7 +277,6 @@ def gain(options):
         levels = [sample_levels(high[INPUT], high[name], candidate)[0] for name in upper]
         if min(levels) > vdd / 2:
             t63 = float(candidate)
-            break
     if t63 is None:
         raise MeasureError("gain_high.dat: d0 never rises while d5 to d1 are high")
 

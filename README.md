@@ -14,8 +14,9 @@ step. At start-up a calibration engine injects (2^k - 0.5) LSB from spare
 array units into the input mirror for each comparator in turn and
 binary-searches its 4-bit threshold trim.
 
-The input current enters through a common-gate NMOS, so the pin stays near
-0.4 V against VSS (0.42 V at tt in run N). The input device and the six copies share one gate, which
+The input current enters through a common-gate NMOS, so the pin sits at 0.31
+to 0.64 V against VSS over the codes and corners (0.38 to 0.51 V at tt, run
+P). The input device and the six copies share one gate, which
 an NMOS source follower drives from the input node. The input node's
 capacitor is tied to VDD and the follower sits in its own p-well, so the gate
 follows supply ripple and the copies do not. Each steered weight group has a
@@ -48,8 +49,9 @@ by `xschem/draw.py`, and its layout is drawn from the same table by the Magic
 script `layout/threshold_array.tcl`. The levels above the leaves are
 hand-written SPICE. The logic is SystemVerilog, synthesised by Yosys onto
 sky130_fd_sc_hd, and Yosys also writes its SPICE netlist (`logic/to_spice.tcl`).
-The transistor benches simulate the register from that netlist with each kit
-cell extracted from the kit's own layout.
+The transistor benches run the register's gate netlist in Icarus through
+ngspice's `d_cosim`, with the cells' pin loads as capacitors, and the power
+bench simulates it with each kit cell extracted from the kit's own layout.
 
 | Block | Source | Function |
 |---|---|---|
@@ -75,27 +77,29 @@ built yet, are listed in `signoff/pending` with their reasons.
 
 | Run | Command | Netlist |
 |---|---|---|
-| N | `bash .ci/run` on a clean clone of 97cae3b with `../shared` beside it, an empty HOME and CI=true | extracted array; model; routed logic |
+| P | `bash .ci/run` on a clean clone of 77036a4 with `../shared` beside it, an empty HOME and CI=true | extracted array; register co-simulated; model; routed logic |
+| N | `bash .ci/run` on a clean clone of 97cae3b, the same way | extracted array; register as extracted kit cells; model; routed logic |
+| L | `signoff sim crossings/calibrate.toml calibrate --corner tt` on a820b7a | extracted array, whole logic co-simulated |
 | K | `make calibrate CALIBRATE_CORNERS=tt` on 97cae3b, codes read from its data by the convert script | extracted array, whole logic as kit cells |
 | M | the convert decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic |
 
 The next table lists every row of the specification with its figure from
-run N, the worst over the corners or samples that the row names.
+run P, the worst over the corners or samples that the row names.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | codes_typical | 0 wrong codes | 0 | tt | met |
 | codes_all_corners | 0 wrong codes | 0 at each corner | all | met |
-| supply_power | at most 600 uW | 585.9 uW | tt | met |
+| supply_power | at most 600 uW | 585.8 uW | tt | met |
 | supply_ripple | at most 1 LSB | 0 LSB | tt | met |
-| fullscale_gain | within 4 % | -0.149 % (tt) to -0.096 % (ff_hot) | all | met |
+| fullscale_gain | within 4 % | -0.126 % (ss_cold) to -0.070 % (ff_hot), read again from run P's data (failure record 32) | all | met |
 | loop_phase_margin | at least 45 deg | 55.8 deg (ff_hot, 32 uA) | all, 0.5 and 32 uA | met |
 | startup | 0 wrong codes | 0 at each corner | all | met |
 | codes_1msps (stretch) | 0 wrong codes | not run in CI; 0 at tt and ss_cold, 1 at ss_hot and ff_hot (M) | all | missed |
-| dnl_calibrated | within 0.5 LSB | 0.283 LSB (sample 6) | tt, 40 samples | met |
-| inl_calibrated | within 0.75 LSB | 0.286 LSB (sample 6) | tt, 40 samples | met |
-| dnl_uncalibrated (stretch) | within 0.5 LSB | 0.471 LSB (sample 20) | tt, 40 samples | met |
-| model_agreement | at most 0.2 LSB rms | 0.031 LSB | tt | met |
+| dnl_calibrated | within 0.5 LSB | 0.359 LSB (sample 20) | tt, 40 samples | met |
+| inl_calibrated | within 0.75 LSB | 0.342 LSB (sample 20) | tt, 40 samples | met |
+| dnl_uncalibrated (stretch) | within 0.5 LSB | 0.615 LSB (sample 20) | tt, 40 samples | missed, listed |
+| model_agreement | at most 0.2 LSB rms | 0.026 LSB | tt | met |
 | calibration_cycles | at most 128 cycles | 120 cycles | none | met |
 | logic_failures | 0 failed checks | 0 | none | met |
 | reset_unknowns | 0 unknown outputs | 0 | none | met |
@@ -110,23 +114,24 @@ following table, from the same run.
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | convert_late_edges | 0 edges | 0 at each corner | all | met |
-| convert_gate_settling | at most 0.5 mV | 0.227 mV (ss_hot) | all | met |
-| convert_vbn_spread | at most 0.5 mV | 0.208 mV (ss_cold) | all | met |
+| convert_gate_settling | at most 0.5 mV | 0.226 mV (ss_hot) | all | met |
+| convert_vbn_spread | at most 0.5 mV | 0.162 mV (ss_cold) | all | met |
 | near_far_codes | 0 codes | 0 at each corner | all | met |
 | near_late_edges | 0 edges | 0 at each corner | all | met |
-| window_low_margin | at least 0 mV | 49.0 mV (ss_hot) | all | met |
-| window_high_margin | at least 0 mV | -45.7 mV (ss_hot); 48.1 to 74.4 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
+| window_low_margin | at least 0 mV | 54.0 mV (ss_hot) | all | met |
+| window_high_margin | at least 0 mV | -45.8 mV (ss_hot); 47.9 to 74.2 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
 | copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.091 to 0.098 % | tt, 40 samples | met |
-| weight5_node1 to node4_unit_spread | sigma at most 0.6 % | 0.51 to 0.55 % | tt, 40 samples | met |
-| weight5_node0_unit_spread | sigma at most 0.6 % | 0.70 % | tt, 40 samples | missed; one attempt in the failure record |
+| weight5_node0 to node4_unit_spread | sigma at most 0.6 % | 0.38 to 0.59 % (0.44 % at node 0) | tt, 40 samples | met |
+| trip0_trimmable to trip5_trimmable | -7/16 to +8/16 LSB | -0.237 to +0.091 LSB | tt, 40 samples | met |
+| trim0_step to trim5_step | at most 1/16 LSB | 0.086 LSB (trim 3, code 7 to 8) | tt, 40 samples | missed; no attempt yet |
 
-In run K at tt the converter calibrated itself on transistors and then read
-every integer input as its code (datasheet, section 7); it was not run at
+In runs K and L at tt the converter calibrated itself on transistors and then
+read every integer input as its code (datasheet, section 7); neither was run at
 ss_cold.
 
-In run N the array's own configuration passed DRC, LVS and its span row, and
+In run P the array's own configuration passed DRC, LVS and its span row, and
 its planted fault (a drain via shifted in the array layout) made LVS fail.
-The converter's three planted faults were caught in run N. Swapped gates of
+The converter's three planted faults were caught in run P. Swapped gates of
 one steering pair read the mid-scale code 16 LSB off on the ripple row
 (limit 1 LSB). A calibration search that keeps a trial bit where D is low
 gave 84600 failed checks in the logic bench. A bit 5 weight group at node 0
@@ -151,14 +156,13 @@ command. Only a run whose last line is SIGNOFF PASS is signed off. `make check`
 installs the Python packages it needs (scipy and pytest) and prints
 `signoff/pending` at the end.
 
-In run N, `.ci/run` took 5120 s (85 minutes) on 8 cores: 3048 s for the
-rows of `signoff/yelquant.toml`, 2025 s for its three planted faults, and the
-rest for the build, the tests and the array's own configuration. With every
-core busy, each convert run took 22 to 27 minutes, each near run 16 to 18,
-startup 6 to 11 minutes at three corners and 34 at tt, the agreement bench
-11 minutes and each model sample about 2 minutes. The model's planted fault
-reruns all 40 samples on the cores left to it, which took most of the 2025 s.
-The wall time stays over its 30-minute aim and is listed in `signoff/pending`.
+`.ci/run` prints its wall time on its last lines, after the run time of
+every testbench and planted fault (`doc/ci_times.py`). In run P it took
+WALL_P on 8 cores, against 5120 s in run N: ROWS_P for the rows of
+`signoff/yelquant.toml`, FAULTS_P for its three planted faults, and the rest
+for the build, the tests and the array's own configuration. CI_Q_SENTENCE
+The wall time stays over the 45 minutes that CI must not pass and is listed
+in `signoff/pending`, with the attempts in failure record 28.
 
 Further targets run outside CI. `make logic-bench` runs the logic bench alone
 in about two seconds, and `make flow` runs the stock OpenROAD flow in about
