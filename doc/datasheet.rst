@@ -99,7 +99,7 @@ The pins of the converter (yelquant_top) are given in the next table.
      - input current, 0 to 32 uA drawn out of the pin, which sat at 0.38 V
        (code 63) to 0.51 V (code 0) at tt, 0.31 to 0.43 V at ss_cold, 0.48
        to 0.64 V at ss_hot and 0.46 to 0.62 V at ff_hot over the latch edges
-       (run P, convert testbench, extracted array)
+       (run Q, convert testbench, extracted array)
    * - IREF
      - analog input
      - reference current of 10 uA into the pin, which sat at 0.82 V at tt
@@ -233,13 +233,12 @@ The following rules must be kept at the pins.
 Every row of the specification and every row of the project's own is judged
 by ``signoff run signoff/yelquant.toml`` in CI. The next table gives each
 row's limit and its worst figure over the corners that the row names, from
-the clean-clone CI run P (section 12). Transistor figures simulate the drawn
+the clean-clone CI run Q (section 12). Transistor figures simulate the drawn
 threshold array from its extracted capacitance, with the other analog leaves
 as schematics with junction areas and estimated wire loads. The register runs
 in Icarus from its gate netlist through ngspice's ``d_cosim``, with its pin
 loads as capacitors, except in the power testbench, which simulates its kit
-cells extracted from the kit's layouts. The full-scale gain figures were read
-again from run P's data with the measure mended in failure record 32. The corners are tt (1.8 V, 27 C),
+cells extracted from the kit's layouts. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C),
 with the kit's high passives at the slow corners and its low ones at ff_hot.
 
@@ -303,8 +302,8 @@ does not name.
      - at least 45 deg
      - 62.9
      - 65.1
-     - 68.2
-     - 55.8
+     - 68.3
+     - 55.9
      - schematic, array extracted
    * - startup
      - 0 wrong codes
@@ -479,6 +478,13 @@ the residual after the search stays within its budget of 1/32 LSB.
      - 
      - 
      - extracted array, 40 samples
+   * - dnl_calibrated_typical
+     - within 0.5 LSB
+     - 0.006
+     - 
+     - 
+     - 
+     - model, no mismatch
    * - trip0 to trip5_trimmable
      - -7/16 to +8/16 LSB
      - -0.237 to +0.091
@@ -488,7 +494,7 @@ the residual after the search stays within its budget of 1/32 LSB.
      - model, 40 samples
    * - trim0 to trim5_step
      - at most 1/16 LSB
-     - 0.086 (missed)
+     - 0.087 (missed)
      - 
      - 
      - 
@@ -512,7 +518,7 @@ runs in Icarus with the calibration logic, once with the trims at mid-code
 and once calibrated, and reads its 63 transitions from a sweep in steps of
 1/1000 LSB. INL is taken after endpoint offset and gain correction.
 
-The next table gives the worst figures of the 40 fixed-seed samples of run P.
+The next table gives the worst figures of the 40 fixed-seed samples of run Q.
 
 .. list-table::
    :header-rows: 1
@@ -550,9 +556,9 @@ before calibration then as well. The rise has not been traced yet, and the
 stretch row stands on the pending list.
 
 The model's transitions agree with those of the transistor core at tt within
-0.026 LSB rms (row model_agreement, run P). The core's transitions are read
+0.026 LSB rms (row model_agreement, run Q). The core's transitions are read
 from slow input ramps around each of the model's transitions, on the
-extracted array. In run P the core's major transitions at 15.5 and 31.5 LSB
+extracted array. In run Q the core's major transitions at 15.5 and 31.5 LSB
 came 0.110 and 0.130 LSB earlier than the model's, an effect that the
 model's static parameters do not capture (finding G4 of the design review).
 
@@ -606,7 +612,7 @@ crossings record (Corner crossings, sections 1 to 7).
 
 The calibration engine and the output register are synthesisable
 SystemVerilog (``rtl/``), mapped by Yosys onto sky130_fd_sc_hd in 2546 um2
-(232 cells, 58 of them flops, in the synthesis of run P). The stock
+(232 cells, 58 of them flops, in the synthesis of run Q). The stock
 OpenROAD flow places and routes them in a
 100 um square and times the routed design with its extracted parasitics at
 the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, with 5 % derate on
@@ -632,7 +638,7 @@ The threshold array with its reference mirror is drawn in Magic Tcl
 dummies. Each unit is two 1.2/18 halves in series, drawn as a cell of 2.2 x
 37.15 um whose size the device table sets for the schematic and the layout
 alike. The array measures 383.1 x 356.7 um (136322 um2). Its own sign-off
-configuration (``signoff/threshold_array.toml``) passed DRC and LVS in run P,
+configuration (``signoff/threshold_array.toml``) passed DRC and LVS in run Q,
 and simulates its extracted netlist. The layout, drawn by ``make layout-plot``
 from the same script, is shown below.
 
@@ -643,7 +649,7 @@ from the same script, is shown below.
 ----------
 
 The curves below are drawn by ``doc/plots.py`` (``make plots``) from the
-folder of run P.
+folder of run Q.
 
 The loop gain of the regulated-cascode input loop, opened at the follower
 gate, at 0.5 uA and 32 uA and the four corners, is shown below. Schematic
@@ -673,9 +679,9 @@ difference of their transitions, is shown below.
 12. Runs
 --------
 
-Every figure in this datasheet names one of the runs in the next table. Run P
-took WALL_P on 8 cores, against the 30 minutes that CI aims at and the 45 that
-it must never pass: ROWS_P for the rows and FAULTS_P for the three planted
+Every figure in this datasheet names one of the runs in the next table. Run Q
+took 3391 s (57 minutes) on 8 cores, against the 30 minutes that CI aims at and the 45 that
+it must never pass: 3190 s for the rows and 111 s for the three planted
 faults, each of which was caught. Failure record 28 gives each testbench's
 run time in it.
 
@@ -686,8 +692,8 @@ run time in it.
    * - Run
      - Command
      - Netlist
-   * - P
-     - ``bash .ci/run`` on a clean clone of 77036a4 with ``../shared``
+   * - Q
+     - ``bash .ci/run`` on a clean clone of 05d405d with ``../shared``
        beside it, an empty HOME and CI=true
      - extracted array, schematic leaves, register co-simulated (extracted
        kit cells in the power testbench); model; routed logic
@@ -730,7 +736,7 @@ with its reason, and CI prints that list.
    * - dnl_uncalibrated (stretch)
      - 0.615 LSB at sample 20 against 0.5 LSB; not traced yet (section 6).
    * - ci_wall_time
-     - CI took WALL_P in run P, against 45 minutes at the most (section 12 and failure record 28).
+     - CI took 3391 s (57 minutes) in run Q, against 45 minutes at the most (section 12 and failure record 28).
    * - review findings G1 to G5 and H1 to H5
      - the quiet shared lines, the regenerating comparator, the near testbench at the real transitions and the calibration that sees the conversion thresholds are not built (design review, section 5).
    * - register_sparkle_codes

@@ -342,7 +342,10 @@ stands on the pending list.
    * - G6
      - CI took 5120 s of the 7200 s that a landing allows.
      - medium
-     - STATE_G6
+     - open; the register is co-simulated in the transient testbenches, the
+       model takes one lean deck a sample and its fault judges one nominal
+       run, but CI took 3391 s (57 minutes) in its clean-clone run of 05d405d, against 45
+       minutes (failure record 28, two attempts of three)
    * - G7
      - The datasheet quoted the input pin voltage from a run that did not
        save it.

@@ -429,9 +429,127 @@ the cost: a 0.2 us excerpt of the convert deck with the sign-off command's own
 ngspice settings spent 10 s in subcircuit and parameter expansion and 4 s in
 parsing.
 
-The register is now co-simulated (record 29), the model takes its parameters
-from lean block decks, and each bench's run time is printed in the CI log by
-``doc/ci_times.py``. TABLE_28
+Attempt 1 co-simulated the register in the convert, near, startup and ripple
+benches (record 29), took the model's parameters from one lean deck a sample
+(record 31) and left the trim DAC and comparator mismatch benches, which
+gated no row, out of CI. In the clean-clone CI run of 77036a4 the rows took
+3104 s. Each convert run took 25 to 31 minutes and each near run about 18
+with every core busy, startup 3 to 18, and each model sample about 2. The
+near runs start only after the model's 40 samples, so they ran last, with
+most cores idle. The fault runs get two workers, and the model's planted
+fault reran its 40 samples two at a time, 16 of them in 690 s, before it was
+stopped by a kill command aimed at another run, so that run gives no total
+for its faults, and its verdict is void.
+
+Attempt 2 aims the model's planted fault at a nominal row of the project's
+own (dnl_calibrated_typical, the same limit on the model with no mismatch
+drawn at tt), which one model run judges, so the fault no longer reruns 40
+samples. The nominal model reads 0.006 LSB, and 1.03 LSB with the fault.
+In the clean-clone CI run of 05d405d the whole of CI took 3391 s (57
+minutes): 3190 s for the rows and 111 s for the three planted faults, the
+model's among them in 110 s. The rows stay the long pole. The near runs,
+which start after the model's samples, ended 53 minutes in, and each model
+sample still took 101 to 148 s with the cores busy. Making the model deck
+take about 30 s a sample (the trip voltages read in the states run, smooth
+control edges) is the next attempt.
+
+The next tables were printed by ``doc/ci_times.py`` at the end of the run of
+05d405d. Wall time runs from the first file that a run folder holds to the
+last, and the analysis time is ngspice's own CPU figure, which the transient
+benches print. Eight runs share the eight cores for most of the rows.
+
+.. list-table:: Bench runs
+   :header-rows: 1
+   :widths: 25 10 20 20 25
+
+   * - Bench
+     - Runs
+     - Wall s a run
+     - Wall s in all
+     - Analysis CPU s a run
+   * - agreement
+     - 1
+     - 862
+     - 862
+     - not logged
+   * - convert
+     - 4
+     - 1425 to 1906
+     - 6510
+     - 1412 to 1887
+   * - flow
+     - 1
+     - 259
+     - 259
+     - not logged
+   * - gain
+     - 4
+     - 120 to 186
+     - 608
+     - not logged
+   * - logic
+     - 1
+     - 4
+     - 4
+     - not logged
+   * - loop
+     - 8
+     - 73 to 98
+     - 679
+     - not logged
+   * - mc_array
+     - 40
+     - 18 to 37
+     - 1107
+     - not logged
+   * - mc_mirror
+     - 40
+     - 16 to 32
+     - 904
+     - not logged
+   * - model
+     - 41
+     - 101 to 148
+     - 4998
+     - not logged
+   * - near
+     - 4
+     - 1008 to 1268
+     - 4557
+     - 988 to 1247
+   * - power
+     - 1
+     - 176
+     - 176
+     - not logged
+   * - ripple
+     - 1
+     - 102
+     - 102
+     - 83
+   * - startup
+     - 4
+     - 173 to 1035
+     - 1926
+     - 160 to 1019
+   * - window
+     - 4
+     - 147 to 169
+     - 647
+     - not logged
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Fault
+     - Wall s
+   * - inverted_search
+     - 9
+   * - short_bit5_weight
+     - 110
+   * - swapped_steering
+     - 108
 
 29. Co-simulated register read undefined codes
 ----------------------------------------------

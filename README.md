@@ -77,14 +77,14 @@ built yet, are listed in `signoff/pending` with their reasons.
 
 | Run | Command | Netlist |
 |---|---|---|
-| P | `bash .ci/run` on a clean clone of 77036a4 with `../shared` beside it, an empty HOME and CI=true | extracted array; register co-simulated; model; routed logic |
+| Q | `bash .ci/run` on a clean clone of 05d405d with `../shared` beside it, an empty HOME and CI=true | extracted array; register co-simulated; model; routed logic |
 | N | `bash .ci/run` on a clean clone of 97cae3b, the same way | extracted array; register as extracted kit cells; model; routed logic |
 | L | `signoff sim crossings/calibrate.toml calibrate --corner tt` on a820b7a | extracted array, whole logic co-simulated |
 | K | `make calibrate CALIBRATE_CORNERS=tt` on 97cae3b, codes read from its data by the convert script | extracted array, whole logic as kit cells |
 | M | the convert decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic |
 
 The next table lists every row of the specification with its figure from
-run P, the worst over the corners or samples that the row names.
+run Q, the worst over the corners or samples that the row names.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -92,8 +92,8 @@ run P, the worst over the corners or samples that the row names.
 | codes_all_corners | 0 wrong codes | 0 at each corner | all | met |
 | supply_power | at most 600 uW | 585.8 uW | tt | met |
 | supply_ripple | at most 1 LSB | 0 LSB | tt | met |
-| fullscale_gain | within 4 % | -0.126 % (ss_cold) to -0.070 % (ff_hot), read again from run P's data (failure record 32) | all | met |
-| loop_phase_margin | at least 45 deg | 55.8 deg (ff_hot, 32 uA) | all, 0.5 and 32 uA | met |
+| fullscale_gain | within 4 % | -0.126 % (ss_cold) to -0.070 % (ff_hot) | all | met |
+| loop_phase_margin | at least 45 deg | 55.9 deg (ff_hot, 32 uA) | all, 0.5 and 32 uA | met |
 | startup | 0 wrong codes | 0 at each corner | all | met |
 | codes_1msps (stretch) | 0 wrong codes | not run in CI; 0 at tt and ss_cold, 1 at ss_hot and ff_hot (M) | all | missed |
 | dnl_calibrated | within 0.5 LSB | 0.359 LSB (sample 20) | tt, 40 samples | met |
@@ -122,21 +122,22 @@ following table, from the same run.
 | window_high_margin | at least 0 mV | -45.8 mV (ss_hot); 47.9 to 74.2 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
 | copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.091 to 0.098 % | tt, 40 samples | met |
 | weight5_node0 to node4_unit_spread | sigma at most 0.6 % | 0.38 to 0.59 % (0.44 % at node 0) | tt, 40 samples | met |
+| dnl_calibrated_typical | within 0.5 LSB | 0.006 LSB | tt, no mismatch | met |
 | trip0_trimmable to trip5_trimmable | -7/16 to +8/16 LSB | -0.237 to +0.091 LSB | tt, 40 samples | met |
-| trim0_step to trim5_step | at most 1/16 LSB | 0.086 LSB (trim 3, code 7 to 8) | tt, 40 samples | missed; no attempt yet |
+| trim0_step to trim5_step | at most 1/16 LSB | 0.087 LSB (trim 3, code 7 to 8) | tt, 40 samples | missed; no attempt yet |
 
 In runs K and L at tt the converter calibrated itself on transistors and then
 read every integer input as its code (datasheet, section 7); neither was run at
 ss_cold.
 
-In run P the array's own configuration passed DRC, LVS and its span row, and
+In run Q the array's own configuration passed DRC, LVS and its span row, and
 its planted fault (a drain via shifted in the array layout) made LVS fail.
-The converter's three planted faults were caught in run P. Swapped gates of
+The converter's three planted faults were caught in run Q. Swapped gates of
 one steering pair read the mid-scale code 16 LSB off on the ripple row
 (limit 1 LSB). A calibration search that keeps a trial bit where D is low
 gave 84600 failed checks in the logic bench. A bit 5 weight group at node 0
-drawn with 62 units in place of 64 gave a calibrated DNL of 0.91 to 1.23 LSB
-over the 40 model samples (limit 0.5 LSB). The datasheet gives each figure at every corner.
+drawn with 62 units in place of 64 gave a calibrated DNL of 1.03 LSB on the
+nominal model (row dnl_calibrated_typical, limit 0.5 LSB). The datasheet gives each figure at every corner.
 
 ## 3. Use
 
@@ -157,12 +158,12 @@ installs the Python packages it needs (scipy and pytest) and prints
 `signoff/pending` at the end.
 
 `.ci/run` prints its wall time on its last lines, after the run time of
-every testbench and planted fault (`doc/ci_times.py`). In run P it took
-WALL_P on 8 cores, against 5120 s in run N: ROWS_P for the rows of
-`signoff/yelquant.toml`, FAULTS_P for its three planted faults, and the rest
-for the build, the tests and the array's own configuration. CI_Q_SENTENCE
-The wall time stays over the 45 minutes that CI must not pass and is listed
-in `signoff/pending`, with the attempts in failure record 28.
+every testbench and planted fault (`doc/ci_times.py`). In run Q it took
+3391 s (57 minutes) on 8 cores, against 5120 s in run N: 3190 s for the rows
+of `signoff/yelquant.toml`, 111 s for its three planted faults, and the rest
+for the build, the tests and the array's own configuration. The wall time
+stays over the 45 minutes that CI must not pass and is listed in
+`signoff/pending`, with both attempts in failure record 28.
 
 Further targets run outside CI. `make logic-bench` runs the logic bench alone
 in about two seconds, and `make flow` runs the stock OpenROAD flow in about
