@@ -637,7 +637,8 @@ The threshold array with its reference mirror is drawn in Magic Tcl
 (``layout/threshold_array.tcl``) as one common-centroid unit array with
 dummies. Each unit is two 1.2/18 halves in series, drawn as a cell of 2.2 x
 37.15 um whose size the device table sets for the schematic and the layout
-alike. The array measures 383.1 x 356.7 um (136322 um2). Its own sign-off
+alike. The array measures 383.1 x 356.7 um (136322 um2), as
+``make layout`` drew it in run Q. Its own sign-off
 configuration (``signoff/threshold_array.toml``) passed DRC and LVS in run Q,
 and simulates its extracted netlist. The layout, drawn by ``make layout-plot``
 from the same script, is shown below.

@@ -297,7 +297,9 @@ after the changes were built. The table gives each finding and its state.
 
 The converter with the drawn threshold array was reviewed by reading its
 netlists, records and datasheet, and by slow input ramps of the core kept
-apart from the benches. A further reviewer then read the repair plan for the
+apart from the benches, on the extracted array with the other leaves as
+schematics and trims at mid-code. The figures in the table come from those
+ramps, unless a row names another run. A further reviewer then read the repair plan for the
 first two findings (H1 to H5). The table gives each finding, its severity and
 its state. An open finding names the part of the work that takes it, and
 stands on the pending list.
@@ -340,7 +342,8 @@ stands on the pending list.
      - medium
      - open; taken by the calibration on transistors, after G1 and G2
    * - G6
-     - CI took 5120 s of the 7200 s that a landing allows.
+     - CI took 5120 s of the 7200 s that a landing allows (clean-clone CI
+       run of 97cae3b).
      - medium
      - open; the register is co-simulated in the transient testbenches, the
        model takes one lean deck a sample and its fault judges one nominal

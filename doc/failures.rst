@@ -554,8 +554,9 @@ benches print. Eight runs share the eight cores for most of the rows.
 29. Co-simulated register read undefined codes
 ----------------------------------------------
 
-The first convert run with the register in Icarus through ``d_cosim`` read
-CODE5 at half the supply at every latch edge, and D5 stood at 3.28 V. The
+The first convert run with the register in Icarus through ``d_cosim``
+(``signoff sim`` of the convert deck at tt, extracted array) read CODE5 at
+half the supply at every latch edge, and D5 stood at 3.28 V. The
 digital nodes inside the subcircuit were named ``d5`` and ``code5``, and
 ngspice folds case, so each was the same node as the analog pin ``D5`` or
 ``CODE5``: the output bridge drove the decisions. A register alone in a small
@@ -567,15 +568,16 @@ The next runs took as long as the transistor register. ngspice lowers the
 truncation tolerance from 7 to 1 for the whole circuit once any XSPICE device
 is present, so the analog core took far more time points. The decks now set
 ``xtrtol=7``, which keeps the default that every bench was signed off with.
-With that, ``signoff sim`` of the convert deck at tt read every code with no
-late edge, 0.011 mV of gate settling and 0.18 mV of VBN spread, both with
+With that, ``signoff sim`` of the convert deck at tt (extracted array) read
+every code with no late edge, 0.011 mV of gate settling and 0.18 mV of VBN spread, both with
 50 ns and 100 ns as the largest step, the same figures as the transistor
-register. A 12 us excerpt took 915 time points against about 1840 with the
-10 ns limit, but the whole run still took 24.5 minutes with eleven
+register. A 12 us excerpt of the same deck, run by ngspice alone, took 915
+time points against about 1840 with the 10 ns limit (record 25's excerpt), but the whole run still took 24.5 minutes with eleven
 simulations sharing the eight cores, since the core's own steps and
 decisions set most of the time points. Near and convert at tt took 17 and 23
 minutes beside three other runs, as before, startup 15 minutes against 34,
-and ripple 99 s against 4.6 minutes alone.
+and ripple 99 s against 4.6 minutes alone (``signoff sim`` at tt, extracted
+array, after attempt 2 of record 21).
 
 The calibrated power-up was moved to the whole logic in Icarus the same way,
 with the input loads of the kit's typical Liberty and 6.8 kOhm in series
@@ -638,13 +640,28 @@ to 10 nA by which mid-code thresholds moved from the old deck.
 -------------------------------------------
 
 The clean-clone CI run of 77036a4 gave fullscale_gain of -1.68 % at ff_hot
-against -0.096 % in the run of 97cae3b, within its 4 % limit. Its data showed
+against -0.096 % in the run of 97cae3b, within its 4 % limit (gain bench,
+extracted array, in both runs). Its data showed
 T63 read at 30.70 uA, where the code steps from 61 to 62: while D1 rose, D0
 fell and rose again four times within 3 nA, and the measure took the first
 rise of D0 with D5 to D1 high as T63. The code reached 63 only at 31.20 uA.
 The measure now takes the last such rise, after which the code stays at 63,
 and a test case with one flick of D0 checks it. Read again from the same
 run's data, the row gives -0.117, -0.126, -0.089 and -0.070 % at tt,
-ss_cold, ss_hot and ff_hot. The flicker itself is the unbounded decision of
+ss_cold, ss_hot and ff_hot, the same figures as the clean-clone CI run of
+05d405d, which has the mended measure. The flicker itself is the unbounded decision of
 finding G2 in the design review.
+
+33. DNL before calibration over its stretch limit
+-------------------------------------------------
+
+The clean-clone CI run of 05d405d gave dnl_uncalibrated, a stretch row, of
+0.615 LSB at sample 20 against 0.5 (model bench, 40 samples at tt, extracted
+array), where the run of 97cae3b gave 0.471 LSB, also at sample 20. The same
+sample gives the worst calibrated DNL, 0.359 LSB, and its DNL alternates in
+sign from code to code and grows with the code, which points at node 0
+against the higher weights. Two things changed between the runs: the unit
+halves of 1.2/18 (record 21), which also change every mismatch draw, and the
+one-deck model parameters (record 31). Which of them moved the sample is not
+looked into yet, so no fix is made, and the row stands on the pending list.
 
