@@ -398,6 +398,13 @@ foreach p $ports {
     label $p c metal3
     port make [incr i]
 }
+# Every inner net is labelled on its track too, so that an extraction names
+# it as the schematic does and a bench can probe it (window.sp reads WK50).
+foreach n $nets {
+    if {$n in $ports} continue
+    box values [iu $xl($n)] [iu [expr {$xb($n) - 0.17}]] [iu [expr {$xl($n) + 0.6}]] [iu [expr {$xb($n) + 0.17}]]
+    label $n c metal3
+}
 set xend [expr {max($x, $xright + 3.0)}]
 
 # ---------------------------------------------------------------------------
