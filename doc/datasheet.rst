@@ -99,7 +99,7 @@ The pins of the converter (yelquant_top) are given in the next table.
      - input current, 0 to 32 uA drawn out of the pin, which sat at 0.38 V
        (code 63) to 0.51 V (code 0) at tt, 0.31 to 0.43 V at ss_cold, 0.48
        to 0.64 V at ss_hot and 0.46 to 0.62 V at ff_hot over the latch edges
-       (run Q, convert testbench, extracted array)
+       (run R, convert testbench, extracted array)
    * - IREF
      - analog input
      - reference current of 10 uA into the pin, which sat at 0.82 V at tt
@@ -233,8 +233,8 @@ The following rules must be kept at the pins.
 Every row of the specification and every row of the project's own is judged
 by ``signoff run signoff/yelquant.toml`` in CI. The next table gives each
 row's limit and its worst figure over the corners that the row names, from
-the clean-clone CI run Q (section 12). Transistor figures simulate the drawn
-threshold array from its extracted capacitance, with the other analog leaves
+the clean-clone CI run R (section 12). Transistor figures simulate the drawn
+threshold array from its extracted capacitance, less its shorted dummies, with the other analog leaves
 as schematics with junction areas and estimated wire loads. The register runs
 in Icarus from its gate netlist through ngspice's ``d_cosim``, with its pin
 loads as capacitors, except in the power testbench, which simulates its kit
@@ -286,10 +286,10 @@ does not name.
      - extracted array
    * - fullscale_gain
      - within 4 %
-     - -0.117
+     - -0.109
      - -0.126
-     - -0.089
-     - -0.070
+     - -0.090
+     - -0.072
      - extracted array
    * - loop_phase_margin, 0.5 uA
      - at least 45 deg
@@ -321,28 +321,28 @@ does not name.
      - merged schematic, not run in CI
    * - dnl_calibrated
      - within 0.5 LSB
-     - 0.359
+     - 0.269
      - 
      - 
      - 
      - model, 40 samples
    * - inl_calibrated
      - within 0.75 LSB
-     - 0.342
+     - 0.251
      - 
      - 
      - 
      - model, 40 samples
    * - dnl_uncalibrated (stretch)
      - within 0.5 LSB
-     - 0.615 (missed)
+     - 0.326
      - 
      - 
      - 
      - model, 40 samples
    * - model_agreement
      - at most 0.2 LSB rms
-     - 0.026
+     - 0.029
      - 
      - 
      - 
@@ -425,9 +425,9 @@ the residual after the search stays within its budget of 1/32 LSB.
    * - convert_vbn_spread
      - at most 0.5 mV
      - 0.150
-     - 0.162
+     - 0.163
      - 0.136
-     - 0.159
+     - 0.161
      - extracted array
    * - near_far_codes
      - 0 codes
@@ -466,14 +466,14 @@ the residual after the search stays within its budget of 1/32 LSB.
      - schematic, 40 samples
    * - weight5_node1 to node4_unit_spread
      - sigma at most 0.6 %
-     - 0.38 to 0.59
+     - 0.43 to 0.57
      - 
      - 
      - 
      - extracted array, 40 samples
    * - weight5_node0_unit_spread
      - sigma at most 0.6 %
-     - 0.44
+     - 0.47
      - 
      - 
      - 
@@ -487,14 +487,14 @@ the residual after the search stays within its budget of 1/32 LSB.
      - model, no mismatch
    * - trip0 to trip5_trimmable
      - -7/16 to +8/16 LSB
-     - -0.237 to +0.091
+     - -0.216 to +0.126
      - 
      - 
      - 
      - model, 40 samples
    * - trim0 to trim5_step
      - at most 1/16 LSB
-     - 0.087 (missed)
+     - 0.089 (missed)
      - 
      - 
      - 
@@ -518,7 +518,7 @@ runs in Icarus with the calibration logic, once with the trims at mid-code
 and once calibrated, and reads its 63 transitions from a sweep in steps of
 1/1000 LSB. INL is taken after endpoint offset and gain correction.
 
-The next table gives the worst figures of the 40 fixed-seed samples of run Q.
+The next table gives the worst figures of the 40 fixed-seed samples of run R.
 
 .. list-table::
    :header-rows: 1
@@ -531,35 +531,36 @@ The next table gives the worst figures of the 40 fixed-seed samples of run Q.
      - Row
    * - DNL after calibration
      - within 0.5 LSB
-     - 0.359 (sample 20)
-     - 0.054
+     - 0.269 (sample 20)
+     - 0.051
      - dnl_calibrated, met
    * - INL after calibration
      - within 0.75 LSB
-     - 0.342 (sample 20)
-     - 0.041
+     - 0.251 (sample 20)
+     - 0.046
      - inl_calibrated, met
    * - DNL before calibration
      - within 0.5 LSB
-     - 0.615 (sample 20)
-     - 0.050
-     - dnl_uncalibrated (stretch), missed
+     - 0.326 (sample 6)
+     - 0.073
+     - dnl_uncalibrated (stretch), met
    * - INL before calibration
      - none
-     - 0.598
-     - 0.045
+     - 0.323
+     - 0.055
      - printed only
 
 In run N, with the units of 1/15 halves and the two block decks of before,
-the same rows read 0.283, 0.286 and 0.471 LSB. Sample 20 was the worst
-before calibration then as well. The rise has not been traced yet, and the
-stretch row stands on the pending list.
+the same rows read 0.283, 0.286 and 0.471 LSB. In the clean-clone CI run of
+05d405d, with the array's dummies still in its netlist and so with other
+mismatch draws, they read 0.359, 0.342 and 0.615 LSB, the last over its
+stretch limit at sample 20, which was not traced (failure record 33).
 
 The model's transitions agree with those of the transistor core at tt within
-0.026 LSB rms (row model_agreement, run Q). The core's transitions are read
+0.029 LSB rms (row model_agreement, run R). The core's transitions are read
 from slow input ramps around each of the model's transitions, on the
-extracted array. In run Q the core's major transitions at 15.5 and 31.5 LSB
-came 0.110 and 0.130 LSB earlier than the model's, an effect that the
+extracted array. In run R the core's major transitions at 15.5 and 31.5 LSB
+came 0.146 and 0.129 LSB earlier than the model's, an effect that the
 model's static parameters do not capture (finding G4 of the design review).
 
 7. Calibration on transistors
@@ -612,7 +613,7 @@ crossings record (Corner crossings, sections 1 to 7).
 
 The calibration engine and the output register are synthesisable
 SystemVerilog (``rtl/``), mapped by Yosys onto sky130_fd_sc_hd in 2546 um2
-(232 cells, 58 of them flops, in the synthesis of run Q). The stock
+(232 cells, 58 of them flops, in the synthesis of run R). The stock
 OpenROAD flow places and routes them in a
 100 um square and times the routed design with its extracted parasitics at
 the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, with 5 % derate on
@@ -638,9 +639,12 @@ The threshold array with its reference mirror is drawn in Magic Tcl
 dummies. Each unit is two 1.2/18 halves in series, drawn as a cell of 2.2 x
 37.15 um whose size the device table sets for the schematic and the layout
 alike. The array measures 383.1 x 356.7 um (136322 um2), as
-``make layout`` drew it in run Q. Its own sign-off
-configuration (``signoff/threshold_array.toml``) passed DRC and LVS in run Q,
-and simulates its extracted netlist. The layout, drawn by ``make layout-plot``
+``make layout`` drew it in run R. Its own sign-off
+configuration (``signoff/threshold_array.toml``) passed DRC and LVS in run R,
+and simulates its extracted netlist. Every inner net is labelled on its
+track, so that ``layout/extract.tcl`` names it as the schematic does, and the
+converter's benches simulate that extraction less the 676 dummies, whose four
+terminals all lie on VSS (``layout/active.py``, failure record 28). The layout, drawn by ``make layout-plot``
 from the same script, is shown below.
 
 .. image:: threshold_array_layout.png
@@ -650,7 +654,7 @@ from the same script, is shown below.
 ----------
 
 The curves below are drawn by ``doc/plots.py`` (``make plots``) from the
-folder of run Q.
+folder of run R.
 
 The loop gain of the regulated-cascode input loop, opened at the follower
 gate, at 0.5 uA and 32 uA and the four corners, is shown below. Schematic
@@ -680,11 +684,11 @@ difference of their transitions, is shown below.
 12. Runs
 --------
 
-Every figure in this datasheet names one of the runs in the next table. Run Q
-took 3391 s (57 minutes) on 8 cores, against the 30 minutes that CI aims at and the 45 that
-it must never pass: 3190 s for the rows and 111 s for the three planted
-faults, each of which was caught. Failure record 28 gives each testbench's
-run time in it.
+Every figure in this datasheet names one of the runs in the next table. Run R
+took 2397 s (40 minutes) on 8 cores, within the 45 minutes that CI must never
+pass but over the 30 that it aims at: 2226 s for the rows and 81 s for the
+three planted faults, each of which was caught. Failure record 28 gives each
+testbench's run time in it.
 
 .. list-table::
    :header-rows: 1
@@ -693,11 +697,12 @@ run time in it.
    * - Run
      - Command
      - Netlist
-   * - Q
-     - ``bash .ci/run`` on a clean clone of 05d405d with ``../shared``
+   * - R
+     - ``bash .ci/run`` on a clean clone of cae5d0b with ``../shared``
        beside it, an empty HOME and CI=true
-     - extracted array, schematic leaves, register co-simulated (extracted
-       kit cells in the power testbench); model; routed logic
+     - extracted array less its shorted dummies, schematic leaves, register
+       co-simulated (extracted kit cells in the power testbench); model;
+       routed logic
    * - N
      - ``bash .ci/run`` on a clean clone of 97cae3b, the same way
      - extracted array of 1/15 unit halves, schematic leaves, extracted
@@ -733,11 +738,9 @@ with its reason, and CI prints that list.
    * - window_high_margin
      - -45.8 mV at ss_hot against 0 mV. The high clamp sits above the copy cascode's edge at 1.62 V and 125 C. Three attempts are in the design failures record, and every code is still read at ss_hot.
    * - trim0_step to trim5_step
-     - the step from trim code 7 to code 8 is 0.072 to 0.087 LSB against 1/16 LSB over the 40 samples, while the mean step is about 0.061 LSB. No attempt is made yet.
-   * - dnl_uncalibrated (stretch)
-     - 0.615 LSB at sample 20 against 0.5 LSB; not traced yet (section 6).
+     - the step from trim code 7 to code 8 is 0.074 to 0.089 LSB against 1/16 LSB over the 40 samples of run R, while the mean step is about 0.061 LSB. No attempt is made yet.
    * - ci_wall_time
-     - CI took 3391 s (57 minutes) in run Q, against 45 minutes at the most (section 12 and failure record 28).
+     - CI took 40 minutes in run R, within the 45 that it must never pass but over the 30 that it aims at (section 12 and failure record 28).
    * - review findings G1 to G5 and H1 to H5
      - the quiet shared lines, the regenerating comparator, the near testbench at the real transitions and the calibration that sees the conversion thresholds are not built (design review, section 5).
    * - register_sparkle_codes

@@ -345,10 +345,13 @@ stands on the pending list.
      - CI took 5120 s of the 7200 s that a landing allows (clean-clone CI
        run of 97cae3b).
      - medium
-     - open; the register is co-simulated in the transient testbenches, the
-       model takes one lean deck a sample and its fault judges one nominal
-       run, but CI took 3391 s (57 minutes) in its clean-clone run of 05d405d, against 45
-       minutes (failure record 28, two attempts of three)
+     - built: the register is co-simulated in the transient testbenches, the
+       model takes one deck a sample and its fault judges one nominal run,
+       and the benches simulate the array without its 676 shorted dummies;
+       CI took 2397 s (40 minutes) in its clean-clone run of cae5d0b, within
+       45 minutes but over the 30 that it aims at (failure record 28, attempt
+       3; listed as ci_wall_time). A model sample still takes 70 to 109 s
+       with the cores busy (listed as model_sample_cost)
    * - G7
      - The datasheet quoted the input pin voltage from a run that did not
        save it.

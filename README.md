@@ -57,7 +57,7 @@ bench simulates it with each kit cell extracted from the kit's own layout.
 |---|---|---|
 | bias_gen | `xschem/bias_gen.sch` | cascode, common-gate, clamp and follower biases from VBN |
 | input_mirror | `xschem/input_mirror.sch` | input loop, input isolation, six cascoded PMOS copies |
-| threshold_array | `xschem/threshold_array.sch`, `layout/threshold_array.tcl` | 789 half-LSB units, group cascodes, steering pairs, injection groups |
+| threshold_array | `xschem/threshold_array.sch`, `layout/threshold_array.tcl`, `layout/extract.tcl`, `layout/active.py` | 789 half-LSB units, group cascodes, steering pairs, injection groups |
 | comparator | `xschem/comparator.sch` | node clamps, two-inverter gain stage, complement buffer |
 | trim_dac | `xschem/trim_dac.sch` | 4-bit offset-binary sink at a node's cascode source |
 | yelquant_core | `spice/yelquant_core.spice` | analog core, with estimated loads on the wires outside the array |
@@ -72,19 +72,20 @@ bench simulates it with each kit cell extracted from the kit's own layout.
 
 Each figure below names its run from the next table. Transistor figures
 simulate the drawn threshold array from its extracted capacitance, beside the
-schematics of the other leaves. Rows that are not met, and every part not
+schematics of the other leaves. From run R on, the array's netlist leaves out
+its 676 dummies, whose four terminals all lie on VSS (failure record 28). Rows that are not met, and every part not
 built yet, are listed in `signoff/pending` with their reasons.
 
 | Run | Command | Netlist |
 |---|---|---|
-| Q | `bash .ci/run` on a clean clone of 05d405d with `../shared` beside it, an empty HOME and CI=true | extracted array; register co-simulated; model; routed logic |
+| R | `bash .ci/run` on a clean clone of cae5d0b with `../shared` beside it, an empty HOME and CI=true | extracted array less its shorted dummies; register co-simulated; model; routed logic |
 | N | `bash .ci/run` on a clean clone of 97cae3b, the same way | extracted array; register as extracted kit cells; model; routed logic |
 | L | `signoff sim crossings/calibrate.toml calibrate --corner tt` on a820b7a | extracted array, whole logic co-simulated |
 | K | `make calibrate CALIBRATE_CORNERS=tt` on 97cae3b, codes read from its data by the convert script | extracted array, whole logic as kit cells |
 | M | the convert decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic |
 
 The next table lists every row of the specification with its figure from
-run Q, the worst over the corners or samples that the row names.
+run R, the worst over the corners or samples that the row names.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -92,14 +93,14 @@ run Q, the worst over the corners or samples that the row names.
 | codes_all_corners | 0 wrong codes | 0 at each corner | all | met |
 | supply_power | at most 600 uW | 585.8 uW | tt | met |
 | supply_ripple | at most 1 LSB | 0 LSB | tt | met |
-| fullscale_gain | within 4 % | -0.126 % (ss_cold) to -0.070 % (ff_hot) | all | met |
+| fullscale_gain | within 4 % | -0.126 % (ss_cold) to -0.072 % (ff_hot) | all | met |
 | loop_phase_margin | at least 45 deg | 55.9 deg (ff_hot, 32 uA) | all, 0.5 and 32 uA | met |
 | startup | 0 wrong codes | 0 at each corner | all | met |
 | codes_1msps (stretch) | 0 wrong codes | not run in CI; 0 at tt and ss_cold, 1 at ss_hot and ff_hot (M) | all | missed |
-| dnl_calibrated | within 0.5 LSB | 0.359 LSB (sample 20) | tt, 40 samples | met |
-| inl_calibrated | within 0.75 LSB | 0.342 LSB (sample 20) | tt, 40 samples | met |
-| dnl_uncalibrated (stretch) | within 0.5 LSB | 0.615 LSB (sample 20) | tt, 40 samples | missed, listed |
-| model_agreement | at most 0.2 LSB rms | 0.026 LSB | tt | met |
+| dnl_calibrated | within 0.5 LSB | 0.269 LSB (sample 20) | tt, 40 samples | met |
+| inl_calibrated | within 0.75 LSB | 0.251 LSB (sample 20) | tt, 40 samples | met |
+| dnl_uncalibrated (stretch) | within 0.5 LSB | 0.326 LSB (sample 6) | tt, 40 samples | met |
+| model_agreement | at most 0.2 LSB rms | 0.029 LSB | tt | met |
 | calibration_cycles | at most 128 cycles | 120 cycles | none | met |
 | logic_failures | 0 failed checks | 0 | none | met |
 | reset_unknowns | 0 unknown outputs | 0 | none | met |
@@ -115,24 +116,24 @@ following table, from the same run.
 |---|---|---|---|---|
 | convert_late_edges | 0 edges | 0 at each corner | all | met |
 | convert_gate_settling | at most 0.5 mV | 0.226 mV (ss_hot) | all | met |
-| convert_vbn_spread | at most 0.5 mV | 0.162 mV (ss_cold) | all | met |
+| convert_vbn_spread | at most 0.5 mV | 0.163 mV (ss_cold) | all | met |
 | near_far_codes | 0 codes | 0 at each corner | all | met |
 | near_late_edges | 0 edges | 0 at each corner | all | met |
 | window_low_margin | at least 0 mV | 54.0 mV (ss_hot) | all | met |
 | window_high_margin | at least 0 mV | -45.8 mV (ss_hot); 47.9 to 74.2 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
 | copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.091 to 0.098 % | tt, 40 samples | met |
-| weight5_node0 to node4_unit_spread | sigma at most 0.6 % | 0.38 to 0.59 % (0.44 % at node 0) | tt, 40 samples | met |
+| weight5_node0 to node4_unit_spread | sigma at most 0.6 % | 0.43 to 0.57 % (0.47 % at node 0) | tt, 40 samples | met |
 | dnl_calibrated_typical | within 0.5 LSB | 0.006 LSB | tt, no mismatch | met |
-| trip0_trimmable to trip5_trimmable | -7/16 to +8/16 LSB | -0.237 to +0.091 LSB | tt, 40 samples | met |
-| trim0_step to trim5_step | at most 1/16 LSB | 0.087 LSB (trim 3, code 7 to 8) | tt, 40 samples | missed; no attempt yet |
+| trip0_trimmable to trip5_trimmable | -7/16 to +8/16 LSB | -0.216 to +0.126 LSB | tt, 40 samples | met |
+| trim0_step to trim5_step | at most 1/16 LSB | 0.089 LSB (trim 5, code 7 to 8) | tt, 40 samples | missed; no attempt yet |
 
 In runs K and L at tt the converter calibrated itself on transistors and then
 read every integer input as its code (datasheet, section 7); neither was run at
 ss_cold.
 
-In run Q the array's own configuration passed DRC, LVS and its span row, and
+In run R the array's own configuration passed DRC, LVS and its span row, and
 its planted fault (a drain via shifted in the array layout) made LVS fail.
-The converter's three planted faults were caught in run Q. Swapped gates of
+The converter's three planted faults were caught in run R. Swapped gates of
 one steering pair read the mid-scale code 16 LSB off on the ripple row
 (limit 1 LSB). A calibration search that keeps a trial bit where D is low
 gave 84600 failed checks in the logic bench. A bit 5 weight group at node 0
@@ -158,17 +159,20 @@ installs the Python packages it needs (scipy and pytest) and prints
 `signoff/pending` at the end.
 
 `.ci/run` prints its wall time on its last lines, after the run time of
-every testbench and planted fault (`doc/ci_times.py`). In run Q it took
-3391 s (57 minutes) on 8 cores, against 5120 s in run N: 3190 s for the rows
-of `signoff/yelquant.toml`, 111 s for its three planted faults, and the rest
-for the build, the tests and the array's own configuration. The wall time
-stays over the 45 minutes that CI must not pass and is listed in
-`signoff/pending`, with both attempts in failure record 28.
+every testbench and planted fault (`doc/ci_times.py`). In run R it took
+2397 s (40 minutes) on 8 cores, within the 45 minutes that CI must not pass
+but over the 30 that it aims at (listed as ci_wall_time), against 5120 s in
+run N: 2226 s for the rows of `signoff/yelquant.toml`, 81 s
+for its three planted faults, and the rest for the build, the tests and the
+array's own configuration. Failure record 28 gives the three attempts and the
+time of every testbench in run R.
 
 Further targets run outside CI. `make logic-bench` runs the logic bench alone
 in about two seconds, and `make flow` runs the stock OpenROAD flow in about
 two minutes on one core, with its work area in `build/flow`. `make layout`
-draws the array into `build/layout/threshold_array.gds` and `make layout-plot`
+draws the array into `build/layout/threshold_array.gds` and extracts it
+into `build/extracted/threshold_array.spice`, the netlist that the benches
+simulate, and `make layout-plot`
 redraws its picture in `doc/`. `make crossings` runs each block's shortest
 benches at the crossings of the specification's ranges (several hours), `make
 stretch` runs the 1 MS/s stretch bench on the extracted array at the four
