@@ -59,7 +59,7 @@ The blocks are listed in the next table.
        cascodes, steering pairs, injection groups
    * - comparator
      - ``xschem/comparator.sch``
-     - node clamps, two-inverter gain stage, complement buffer
+     - node clamps, regenerative feedback, two-inverter gain stage, complement buffer
    * - trim_dac
      - ``xschem/trim_dac.sch``
      - 4-bit offset-binary sink at a node's cascode source
