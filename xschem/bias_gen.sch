@@ -11,7 +11,7 @@ T {NMOS cascode line} 900 -800 0 0 0.3 0.3 {}
 T {common-gate line} 1860 -800 0 0 0.3 0.3 {}
 T {follower sink gate} 2820 -800 0 0 0.3 0.3 {}
 T {PMOS cascode line} 3300 -800 0 0 0.3 0.3 {}
-T {clamp lines} 4260 -800 0 0 0.3 0.3 {}
+T {clamp line references} 4260 -800 0 0 0.3 0.3 {}
 T {The replicas have the sizes of the comparators' first
 inverter and clamps, so the clamp lines track their trip point.} 4260 -760 0 0 0.2 0.2 {}
 T {2/4
@@ -74,19 +74,19 @@ T {12/1
 low clamp replica, 62 nA
 with its source at the
 trip point} 4990 -418 0 0 0.2 0.2 {}
-T {50/50
-5 pF to the trip replica,
-as the high clamp line} 5390 -440 0 0 0.2 0.2 {}
+T {25/25
+1.25 pF to the trip replica,
+which holds the reference to
+the trip point through ripple} 5390 -440 0 0 0.2 0.2 {}
 T {0.6/1
 first inverter replica, input
 tied to output at the trip
 point} 5870 -568 0 0 0.2 0.2 {}
 T {0.42/1.5
 first inverter replica} 5870 -228 0 0 0.2 0.2 {}
-T {50/50
-5 pF to the trip replica, so the
-line follows the trip point and
-holds against clamp gate charge} 6180 -160 0 0 0.2 0.2 {}
+T {25/25
+1.25 pF to the trip replica,
+as the low clamp reference} 6180 -160 0 0 0.2 0.2 {}
 T {24/1
 high clamp replica, 62 nA
 with its source at the
@@ -94,15 +94,57 @@ trip point} 6750 -278 0 0 0.2 0.2 {}
 T {8 x 1.2/18 in series
 eight unit halves, 62 nA through
 the high clamp replica} 6750 -128 0 0 0.2 0.2 {}
+T {clamp line followers} 7200 -800 0 0 0.3 0.3 {}
+T {The comparators' clamp gates load only these outputs. A kick reaches
+the trip replica through the input pairs alone, at a tenth of its size.} 7200 -760 0 0 0.2 0.2 {}
+T {16/4 lvt
+low threshold, so the diode
+leaves the input pair room
+at 1.62 V and VBL 1.39 V} 7630 -568 0 0 0.2 0.2 {}
+T {16/4 lvt
+mirror output, drives VBL} 8110 -608 0 0 0.2 0.2 {}
+T {16/2
+weak inversion at 1 uA, and
+2 um long to hold the offset
+from unequal drain voltages
+to a few mV} 7630 -328 0 0 0.2 0.2 {}
+T {16/2
+feedback half of the pair} 8010 -268 0 0 0.2 0.2 {}
+T {8 x 1.2/18
+eight array units, 2 uA tail} 7890 472 0 0 0.2 0.2 {}
+T {8 x 1.2/18
+lower half of the unit stack} 7890 572 0 0 0.2 0.2 {}
+T {33/33 and 36/36
+2.2 pF to VDD and 2.6 pF to VSS,
+so the line follows the trip
+replica's share of 2 MHz supply
+ripple and holds the clamp charge} 8200 -380 0 0 0.2 0.2 {}
+T {2/4
+2 uA tail, a PB copy} 8950 -568 0 0 0.2 0.2 {}
+T {16/2
+regular threshold, so the
+pair drains stay above the
+load diode at every corner} 8730 -248 0 0 0.2 0.2 {}
+T {16/2
+feedback half of the pair} 9210 -268 0 0 0.2 0.2 {}
+T {20/4 lvt
+weak inversion, so the output
+half keeps its share with VBH
+at 0.07 V (ss, -40 C)} 8710 150 0 0 0.2 0.2 {}
+T {20/4 lvt
+mirror output, drives VBH} 9190 150 0 0 0.2 0.2 {}
+T {32/32 and 38/38
+2.0 pF to VDD and
+2.9 pF to VSS, as for VBL} 9430 40 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -700 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -300 740 0 1 {name=p1 lab=VSS}
 C {ipin.sym} -300 680 0 0 {name=p2 lab=VBN}
-C {opin.sym} 7120 -460 0 0 {name=p3 lab=VCN}
-C {opin.sym} 7120 -400 0 0 {name=p4 lab=VCP}
-C {opin.sym} 7120 -340 0 0 {name=p5 lab=VCG}
-C {opin.sym} 7120 -280 0 0 {name=p6 lab=VBL}
-C {opin.sym} 7120 -160 0 0 {name=p7 lab=VBH}
-C {opin.sym} 7120 -100 0 0 {name=p8 lab=VBF}
+C {opin.sym} 9760 -460 0 0 {name=p3 lab=VCN}
+C {opin.sym} 9760 -400 0 0 {name=p4 lab=VCP}
+C {opin.sym} 9760 -340 0 0 {name=p5 lab=VCG}
+C {opin.sym} 9760 -280 0 0 {name=p6 lab=VBL}
+C {opin.sym} 9760 -160 0 0 {name=p7 lab=VBH}
+C {opin.sym} 9760 -100 0 0 {name=p8 lab=VBF}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -540 0 0 {name=MPB L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -540 0 0 {name=MCAPB L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MRA L=18 W=1.2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -130,10 +172,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 4320 500 0 0 {name=MSL6 L=18 W=1.2 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 4320 600 0 0 {name=MSL7 L=18 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -540 0 0 {name=MPLB L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -390 0 0 {name=MBLR L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5280 -410 0 0 {name=CBL model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5280 -410 0 0 {name=CBL model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5680 -540 0 0 {name=MTP L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5680 -200 0 0 {name=MTN L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6160 -250 2 1 {name=CBH model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6160 -250 2 1 {name=CBH model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6560 -250 0 0 {name=MBHR L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6560 -100 0 0 {name=MSH0 L=18 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6560 0 0 0 {name=MSH1 L=18 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -143,11 +185,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 6560 300 0 0 {name=MSH4 L=18 W=1.2 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 6560 400 0 0 {name=MSH5 L=18 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6560 500 0 0 {name=MSH6 L=18 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6560 600 0 0 {name=MSH7 L=18 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7000 -460 0 0 {name=l1 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 7000 -400 0 0 {name=l2 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 7000 -340 0 0 {name=l3 sig_type=std_logic lab=VCG}
-C {lab_pin.sym} 7000 -280 0 0 {name=l4 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 7000 -100 0 0 {name=l5 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 9640 -460 0 0 {name=l1 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 9640 -400 0 0 {name=l2 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 9640 -340 0 0 {name=l3 sig_type=std_logic lab=VCG}
+C {lab_pin.sym} 9640 -280 0 0 {name=l4 sig_type=std_logic lab=VBL}
+C {lab_pin.sym} 9640 -100 0 0 {name=l5 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 120 -540 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -540 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 20 550 0 1 {name=l8 sig_type=std_logic lab=RMA}
@@ -178,7 +220,7 @@ C {lab_wire.sym} 4340 550 0 1 {name=l32 sig_type=std_logic lab=XL7}
 C {lab_wire.sym} 4340 -300 0 1 {name=l33 sig_type=std_logic lab=PL}
 C {lab_pin.sym} 4920 -540 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4920 -390 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5380 -480 0 1 {name=l36 sig_type=std_logic lab=VBL}
+C {lab_pin.sym} 5380 -480 0 1 {name=l36 sig_type=std_logic lab=VBL_REF}
 C {lab_pin.sym} 5800 -540 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5800 -200 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 5080 -360 0 1 {name=l39 sig_type=std_logic lab=TR}
@@ -190,11 +232,47 @@ C {lab_wire.sym} 6580 250 0 1 {name=l44 sig_type=std_logic lab=XH4}
 C {lab_wire.sym} 6580 350 0 1 {name=l45 sig_type=std_logic lab=XH5}
 C {lab_wire.sym} 6580 450 0 1 {name=l46 sig_type=std_logic lab=XH6}
 C {lab_wire.sym} 6580 550 0 1 {name=l47 sig_type=std_logic lab=XH7}
-N 7000 -460 7120 -460 {lab=VCN}
-N 7000 -400 7120 -400 {lab=VCP}
-N 7000 -340 7120 -340 {lab=VCG}
-N 7000 -280 7120 -280 {lab=VBL}
-N 7000 -100 7120 -100 {lab=VBF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7440 -540 0 0 {name=MLD L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7920 -540 0 0 {name=MLO L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7440 -300 0 0 {name=MLI L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7920 -300 0 0 {name=MLF L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7680 500 0 0 {name=MLTA L=18 W=1.2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7680 600 0 0 {name=MLTB L=18 W=1.2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8160 -480 0 0 {name=CLP model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8160 -360 0 0 {name=CLN model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 8880 -540 0 0 {name=MHT L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 8640 -300 0 0 {name=MHI L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 9120 -300 0 0 {name=MHF L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8640 100 0 0 {name=MHD L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9120 100 0 0 {name=MHO L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 9380 -100 0 0 {name=CHP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 9380 60 0 0 {name=CHN model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6680 -160 0 1 {name=l49 sig_type=std_logic lab=VBH_REF}
+C {lab_pin.sym} 7560 -540 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 8040 -540 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7340 -300 0 0 {name=l52 sig_type=std_logic lab=VBL_REF}
+C {lab_pin.sym} 7560 -300 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 8040 -300 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 7460 -420 0 1 {name=l55 sig_type=std_logic lab=LD}
+C {lab_wire.sym} 7700 -100 0 1 {name=l56 sig_type=std_logic lab=LT}
+C {lab_wire.sym} 7700 550 0 1 {name=l57 sig_type=std_logic lab=LTM}
+C {lab_pin.sym} 8300 -420 0 1 {name=l58 sig_type=std_logic lab=VBL}
+C {lab_pin.sym} 9000 -540 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 8800 -540 0 0 {name=l60 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 8540 -300 0 0 {name=l61 sig_type=std_logic lab=VBH_REF}
+C {lab_pin.sym} 8760 -300 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 9240 -300 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 8900 -460 0 1 {name=l64 sig_type=std_logic lab=HT}
+C {lab_wire.sym} 8660 -100 0 1 {name=l65 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 8760 100 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 9240 100 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 9480 -20 0 1 {name=l68 sig_type=std_logic lab=VBH}
+C {lab_pin.sym} 9640 -160 0 0 {name=l69 sig_type=std_logic lab=VBH}
+N 9640 -460 9760 -460 {lab=VCN}
+N 9640 -400 9760 -400 {lab=VCP}
+N 9640 -340 9760 -340 {lab=VCG}
+N 9640 -280 9760 -280 {lab=VBL}
+N 9640 -100 9760 -100 {lab=VBF}
 N 20 -570 20 -700 {lab=VDD}
 N 20 -540 120 -540 {lab=VDD}
 N -20 -540 -40 -540 {lab=PB}
@@ -371,15 +449,15 @@ N 4820 -540 4920 -540 {lab=VDD}
 N 4780 -540 4760 -540 {lab=PL}
 N 4760 -540 4760 -620 {lab=PL}
 N 4820 -390 4920 -390 {lab=VSS}
-N 4820 -510 4820 -480 {lab=VBL}
-N 4820 -480 4820 -450 {lab=VBL}
-N 4820 -450 4820 -420 {lab=VBL}
-N 4780 -390 4760 -390 {lab=VBL}
-N 4760 -390 4760 -450 {lab=VBL}
-N 4760 -450 4820 -450 {lab=VBL}
-N 4820 -480 5280 -480 {lab=VBL}
-N 5280 -480 5380 -480 {lab=VBL}
-N 5280 -480 5280 -440 {lab=VBL}
+N 4820 -510 4820 -480 {lab=VBL_REF}
+N 4820 -480 4820 -450 {lab=VBL_REF}
+N 4820 -450 4820 -420 {lab=VBL_REF}
+N 4780 -390 4760 -390 {lab=VBL_REF}
+N 4760 -390 4760 -450 {lab=VBL_REF}
+N 4760 -450 4820 -450 {lab=VBL_REF}
+N 4820 -480 5280 -480 {lab=VBL_REF}
+N 5280 -480 5380 -480 {lab=VBL_REF}
+N 5280 -480 5280 -440 {lab=VBL_REF}
 N 5700 -570 5700 -700 {lab=VDD}
 N 5700 -540 5800 -540 {lab=VDD}
 N 5700 -170 5700 740 {lab=VSS}
@@ -400,16 +478,16 @@ N 5280 -380 5280 -360 {lab=TR}
 N 5700 -280 6160 -280 {lab=TR}
 N 6160 -280 6580 -280 {lab=TR}
 N 6580 -250 6680 -250 {lab=VDD}
-N 6540 -250 6520 -250 {lab=VBH}
-N 6520 -250 6520 -200 {lab=VBH}
-N 6520 -200 6580 -200 {lab=VBH}
-N 6580 -220 6580 -200 {lab=VBH}
-N 6580 -200 6580 -180 {lab=VBH}
-N 6580 -180 6580 -160 {lab=VBH}
-N 6580 -160 6580 -130 {lab=VBH}
-N 6160 -220 6160 -180 {lab=VBH}
-N 6160 -180 6580 -180 {lab=VBH}
-N 6580 -160 7120 -160 {lab=VBH}
+N 6540 -250 6520 -250 {lab=VBH_REF}
+N 6520 -250 6520 -200 {lab=VBH_REF}
+N 6520 -200 6580 -200 {lab=VBH_REF}
+N 6580 -220 6580 -200 {lab=VBH_REF}
+N 6580 -200 6580 -180 {lab=VBH_REF}
+N 6580 -180 6580 -160 {lab=VBH_REF}
+N 6580 -160 6580 -130 {lab=VBH_REF}
+N 6160 -220 6160 -180 {lab=VBH_REF}
+N 6160 -180 6580 -180 {lab=VBH_REF}
+N 6580 -160 6680 -160 {lab=VBH_REF}
 N 6540 -100 6500 -100 {lab=VBN}
 N 6580 -100 6680 -100 {lab=VSS}
 N 6580 -70 6580 -50 {lab=XH1}
@@ -485,3 +563,98 @@ N -300 680 -60 680 {lab=VBN}
 N -60 680 3300 680 {lab=VBN}
 N 3300 680 4260 680 {lab=VBN}
 N 4260 680 6500 680 {lab=VBN}
+N 5700 -700 7460 -700 {lab=VDD}
+N 7460 -700 7940 -700 {lab=VDD}
+N 7940 -700 8160 -700 {lab=VDD}
+N 8160 -700 8900 -700 {lab=VDD}
+N 8900 -700 9380 -700 {lab=VDD}
+N 6680 740 7700 740 {lab=VSS}
+N 7700 740 7800 740 {lab=VSS}
+N 7800 740 8160 740 {lab=VSS}
+N 8160 740 8660 740 {lab=VSS}
+N 8660 740 9140 740 {lab=VSS}
+N 9140 740 9380 740 {lab=VSS}
+N 6500 680 7640 680 {lab=VBN}
+N 7460 -570 7460 -700 {lab=VDD}
+N 7460 -540 7560 -540 {lab=VDD}
+N 7940 -570 7940 -700 {lab=VDD}
+N 7940 -540 8040 -540 {lab=VDD}
+N 7420 -540 7400 -540 {lab=LD}
+N 7400 -540 7400 -480 {lab=LD}
+N 7400 -480 7460 -480 {lab=LD}
+N 7460 -510 7460 -480 {lab=LD}
+N 7460 -480 7460 -420 {lab=LD}
+N 7460 -420 7460 -330 {lab=LD}
+N 7400 -540 7400 -620 {lab=LD}
+N 7400 -620 7880 -620 {lab=LD}
+N 7880 -620 7880 -540 {lab=LD}
+N 7880 -540 7900 -540 {lab=LD}
+N 7940 -510 7940 -420 {lab=VBL}
+N 7940 -420 7940 -330 {lab=VBL}
+N 7900 -300 7880 -300 {lab=VBL}
+N 7880 -300 7880 -420 {lab=VBL}
+N 7880 -420 7940 -420 {lab=VBL}
+N 7940 -420 8160 -420 {lab=VBL}
+N 8160 -420 8300 -420 {lab=VBL}
+N 8160 -510 8160 -700 {lab=VDD}
+N 8160 -450 8160 -420 {lab=VBL}
+N 8160 -420 8160 -390 {lab=VBL}
+N 8160 -330 8160 740 {lab=VSS}
+N 7420 -300 7340 -300 {lab=VBL_REF}
+N 7460 -300 7560 -300 {lab=VSS}
+N 7940 -300 8040 -300 {lab=VSS}
+N 7460 -270 7460 -200 {lab=LT}
+N 7940 -270 7940 -200 {lab=LT}
+N 7460 -200 7700 -200 {lab=LT}
+N 7700 -200 7940 -200 {lab=LT}
+N 7700 -200 7700 -100 {lab=LT}
+N 7700 -100 7700 470 {lab=LT}
+N 7700 530 7700 550 {lab=LTM}
+N 7700 550 7700 570 {lab=LTM}
+N 7700 630 7700 740 {lab=VSS}
+N 7660 500 7640 500 {lab=VBN}
+N 7660 600 7640 600 {lab=VBN}
+N 7640 500 7640 600 {lab=VBN}
+N 7640 600 7640 680 {lab=VBN}
+N 7700 500 7800 500 {lab=VSS}
+N 7700 600 7800 600 {lab=VSS}
+N 7800 500 7800 600 {lab=VSS}
+N 7800 600 7800 740 {lab=VSS}
+N 8900 -570 8900 -700 {lab=VDD}
+N 8900 -540 9000 -540 {lab=VDD}
+N 8860 -540 8800 -540 {lab=PB}
+N 8900 -510 8900 -460 {lab=HT}
+N 8900 -460 8900 -400 {lab=HT}
+N 8660 -330 8660 -400 {lab=HT}
+N 9140 -330 9140 -400 {lab=HT}
+N 8660 -400 8900 -400 {lab=HT}
+N 8900 -400 9140 -400 {lab=HT}
+N 8620 -300 8540 -300 {lab=VBH_REF}
+N 8660 -300 8760 -300 {lab=VDD}
+N 9140 -300 9240 -300 {lab=VDD}
+N 8660 -270 8660 -100 {lab=HD}
+N 8660 -100 8660 40 {lab=HD}
+N 8660 40 8660 70 {lab=HD}
+N 8620 100 8600 100 {lab=HD}
+N 8600 100 8600 40 {lab=HD}
+N 8600 40 8660 40 {lab=HD}
+N 8600 100 8600 180 {lab=HD}
+N 8600 180 9080 180 {lab=HD}
+N 9080 180 9080 100 {lab=HD}
+N 9080 100 9100 100 {lab=HD}
+N 8660 100 8760 100 {lab=VSS}
+N 9140 100 9240 100 {lab=VSS}
+N 8660 130 8660 740 {lab=VSS}
+N 9140 130 9140 740 {lab=VSS}
+N 9140 70 9140 -20 {lab=VBH}
+N 9140 -20 9140 -270 {lab=VBH}
+N 9100 -300 9080 -300 {lab=VBH}
+N 9080 -300 9080 -20 {lab=VBH}
+N 9080 -20 9140 -20 {lab=VBH}
+N 9140 -20 9380 -20 {lab=VBH}
+N 9380 -20 9480 -20 {lab=VBH}
+N 9380 -130 9380 -700 {lab=VDD}
+N 9380 -70 9380 -20 {lab=VBH}
+N 9380 -20 9380 30 {lab=VBH}
+N 9380 90 9380 740 {lab=VSS}
+N 9640 -160 9760 -160 {lab=VBH}
