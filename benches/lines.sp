@@ -80,6 +80,13 @@ meas tran bias_supply_a find i(vbias) at=$&tlevel
 let bias_supply_ua = bias_supply_a * 1e6
 print bias_supply_ua
 
+* follower offsets from their references
+meas tran vbl_ref_v find v(xbias.vbl_ref) at=$&tlevel
+meas tran vbh_ref_v find v(xbias.vbh_ref) at=$&tlevel
+let vbl_offset_mv = (vbl_v - vbl_ref_v) * 1e3
+let vbh_offset_mv = (vbh_v - vbh_ref_v) * 1e3
+print vbl_offset_mv vbh_offset_mv
+
 * excursions from the level in mV, 0.2 us and 1.8 us after each kick starts
 let tdown_late = tdown + 0.2u
 let tdown_end = tdown + 1.8u

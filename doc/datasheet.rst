@@ -49,7 +49,8 @@ The blocks are listed in the next table.
      - Function
    * - bias_gen
      - ``xschem/bias_gen.sch``
-     - cascode, common-gate, clamp and follower biases from VBN
+     - cascode, common-gate and follower biases from VBN, and clamp lines
+       driven by unity-gain followers from their replicas
    * - input_mirror
      - ``xschem/input_mirror.sch``
      - input loop, input isolation, six cascoded PMOS copies
