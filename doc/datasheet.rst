@@ -60,7 +60,7 @@ The blocks are listed in the next table.
        cascodes, steering pairs, injection groups
    * - comparator
      - ``xschem/comparator.sch``
-     - node clamps, regenerative feedback, two-inverter gain stage, complement buffer
+     - node clamps, steered feedback current, two-inverter gain stage, complement buffers
    * - trim_dac
      - ``xschem/trim_dac.sch``
      - 4-bit offset-binary sink at a node's cascode source
@@ -227,6 +227,120 @@ The following rules must be kept at the pins.
    * - first valid code
      - at the first rising edge 1.8 us after an input step that follows
        CAL_DONE, or after the start-up time below without calibration
+
+4.4 Comparator
+~~~~~~~~~~~~~~
+
+Each comparison node is held between two subthreshold clamps whose gates are
+the shared lines VBL and VBH, and it drives two inverters in series. The
+second inverter has 0.5 um devices, which narrow the linear band of the
+decision to 0.7 nA at tt and 2.0 nA at ff_hot but move the trip up by 5 to
+8 nA against the comparator with 0.15 um devices.
+
+Hysteresis comes from two feedback currents of about 7 nA each at tt, taken
+from VBL and VBH by small copies of the two clamps. A pair of switches steers
+the source current into the node while D is high, and another steers the
+sink current out of the node while D is low. Each current goes to a dump
+node otherwise, which a small clamp pair holds near the trip point, so both
+feedback devices always conduct and their sources barely move when the
+currents are steered. The dump switches are driven by DH, a local
+complement of D whose inverter switches well above the node voltage, so
+that one switch of each pair always conducts and the feedback has no dead
+zone. A trip voltage offset from mismatch raises one current and lowers the
+other, so their sum, the hysteresis, changes little with it.
+
+The next table gives the figures of the hysteresis testbench
+(``benches/hysteresis.sp``) at each corner. It ramps the node current at
+1 nA/us with six comparators on one bias generator with its line followers,
+and every node carries 30 fF for the array and its wire. The band is that of
+the same comparator without its feedback currents, and the shift of the
+trip centre is against the comparator without feedback and with the short
+second inverter. The
+static hysteresis is read from the held node, as the difference between the
+two turning points of the input current against the node voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - hysteresis h on the ramp (nA)
+     - 12.8
+     - 9.8
+     - 12.4
+     - 16.2
+   * - static hysteresis (nA)
+     - 13.2
+     - 8.0
+     - 12.3
+     - 16.1
+   * - linear band without feedback (nA)
+     - 0.70
+     - 1.23
+     - 0.67
+     - 1.93
+   * - trip centre shift (nA)
+     - +7.4
+     - +3.4
+     - +7.2
+     - +9.1
+   * - D at the rising and falling turning points (% of VDD)
+     - 60 and 90
+     - 50 and 97
+     - 58 and 91
+     - 55 and 81
+   * - decisions left between 20 and 80 % of VDD after 2 nA
+     - 0
+     - 0
+     - 0
+     - 0
+   * - decision time at 2 nA, rising and falling (ns)
+     - 135 and 115
+     - 274 and 236
+     - 176 and 149
+     - 111 and 128
+   * - VBL kick of one 0.5 LSB flip, peak and after 0.2 us (mV)
+     - 0.46 and 0.23
+     - 0.46 and 0.23
+     - 0.47 and 0.31
+     - 0.53 and 0.30
+   * - VBH kick of one 0.5 LSB flip, peak and after 0.2 us (mV)
+     - 0.05 and 0.03
+     - 0.03 and 0.02
+     - 0.09 and 0.07
+     - 0.11 and 0.08
+   * - node capacitance of the comparator alone, D low and D high (fF)
+     - 50.9 and 49.9
+     - 52.7 and 45.4
+     - 52.7 and 52.9
+     - 49.1 and 49.4
+
+Over 40 mismatch samples (``benches/hysteresis_mc.sp``, the ramp alone on
+the comparator and its open copy), the figures in the next table were read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - hysteresis h, mean and sigma (nA)
+     - 13.1 and 2.1
+     - 16.2 and 1.9
+   * - hysteresis h, least and greatest (nA)
+     - 9.5 to 18.3
+     - 12.7 to 22.6
+   * - linear band without feedback, greatest (nA)
+     - 0.87
+     - 2.32
+   * - h less the band, least (nA)
+     - 8.8
+     - 11.0
 
 5. Characteristics
 ------------------

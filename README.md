@@ -58,7 +58,7 @@ bench simulates it with each kit cell extracted from the kit's own layout.
 | bias_gen | `xschem/bias_gen.sch` | cascode, common-gate, clamp and follower biases from VBN |
 | input_mirror | `xschem/input_mirror.sch` | input loop, input isolation, six cascoded PMOS copies |
 | threshold_array | `xschem/threshold_array.sch`, `layout/threshold_array.tcl`, `layout/extract.tcl`, `layout/active.py` | 789 half-LSB units, group cascodes, steering pairs, injection groups |
-| comparator | `xschem/comparator.sch` | node clamps, regenerative feedback, two-inverter gain stage, complement buffer |
+| comparator | `xschem/comparator.sch` | node clamps, steered feedback current, two-inverter gain stage, complement buffers |
 | trim_dac | `xschem/trim_dac.sch` | 4-bit offset-binary sink at a node's cascode source |
 | yelquant_core | `spice/yelquant_core.spice` | analog core, with estimated loads on the wires outside the array |
 | yelquant | `spice/yelquant.spice` | core with the output register, trims held at mid-code |
