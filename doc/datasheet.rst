@@ -319,6 +319,10 @@ two turning points of the input current against the node voltage.
      - 52.7 and 52.9
      - 49.1 and 49.4
 
+With the comparator without feedback in the same place, one 0.5 LSB flip
+moved VBL by 0.45 mV and VBH by 0.05 mV at tt, so the feedback currents add
+almost nothing to the line kick.
+
 Over 40 mismatch samples (``benches/hysteresis_mc.sp``, the ramp alone on
 the comparator and its open copy), the figures in the next table were read.
 
