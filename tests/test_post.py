@@ -149,7 +149,8 @@ def write_convert(folder, codes, name="convert.dat", period=PERIOD, latch=LATCH,
 CONVERT = ["convert", "--period", "2u", "--latch", "1.8u"]
 CONVERT_FIGURES = [
     "code_errors", "worst_input_lsb", "worst_distance_lsb", "late_edges",
-    "late_edges_input_lsb", "gate_settling_mv", "gate_settling_input_lsb",
+    "late_edges_input_lsb", "midrail_decisions", "midrail_input_lsb",
+    "gate_settling_mv", "gate_settling_input_lsb",
     "vbn_excursion_mv", "vbn_input_lsb", "vcn_excursion_mv", "vcn_input_lsb",
     "vcp_excursion_mv", "vcp_input_lsb",
     "pin_low_v", "pin_low_input_lsb", "pin_high_v", "pin_high_input_lsb",
@@ -166,6 +167,8 @@ def test_convert_clean(tmp_path):
     assert values["worst_distance_lsb"] == 0
     assert values["late_edges"] == 0
     assert values["late_edges_input_lsb"] == -1
+    assert values["midrail_decisions"] == 0
+    assert values["midrail_input_lsb"] == -1
     assert values["vbn_excursion_mv"] == pytest.approx(12.6, rel=1e-3)
     assert values["gate_settling_mv"] == pytest.approx(4.0, rel=1e-3)
     assert values["gate_settling_input_lsb"] == order[10]
@@ -194,6 +197,29 @@ def test_convert_late_edges(tmp_path):
     assert values["late_edges"] == 2
     assert values["late_edges_input_lsb"] == order[12]
     assert values["code_errors"] == 0
+
+
+def rest_at(columns, period, latch, cases):
+    """Holds decisions at a level across latch edges, for (case, column, fraction of VDD)."""
+    time = columns["time"]
+    for case, column, fraction in cases:
+        edge = case * period + latch
+        inside = (time >= edge - 0.2e-6) & (time <= edge + 0.05e-6)
+        columns[column] = np.where(inside, fraction * VDD, columns[column])
+    return columns
+
+
+def test_convert_midrail_decisions(tmp_path):
+    # D5 rests at 0.54 VDD on step 20, D2 at 0.25 and D1 at 0.79 on step 33;
+    # 0.15 and 0.85 VDD on step 40 count as settled
+    order = conversion_order()
+    columns = rest_at(convert_table(order), PERIOD, LATCH,
+                      [(20, "d5", 0.54), (33, "d2", 0.25), (33, "d1", 0.79),
+                       (40, "d4", 0.15), (40, "d3", 0.85)])
+    write_table(tmp_path / "convert.dat", list(columns), list(columns.values()))
+    values = figures(post(tmp_path, *CONVERT, "--vdd", "1.8"))
+    assert values["midrail_decisions"] == 3
+    assert values["midrail_input_lsb"] == order[33]
 
 
 def test_convert_offset_skips_lead_in(tmp_path):
@@ -462,7 +488,8 @@ NEAR_INPUTS  = [transition + side
 NEAREST      = [round(value) for value in NEAR_INPUTS]
 NEAR_FIGURES = [
     "far_codes", "far_input_lsb", "far_distance_lsb", "late_edges",
-    "late_edges_input_lsb", "gate_settling_mv", "gate_settling_input_lsb",
+    "late_edges_input_lsb", "midrail_decisions", "midrail_input_lsb",
+    "gate_settling_mv", "gate_settling_input_lsb",
     "vbn_excursion_mv", "vbn_input_lsb", "vcn_excursion_mv", "vcn_input_lsb",
     "vcp_excursion_mv", "vcp_input_lsb",
 ]
@@ -551,6 +578,16 @@ def test_near_late_edges_most_in_either_order(tmp_path):
     values = figures(post(tmp_path, *NEAR))
     assert values["late_edges"] == 6
     assert values["late_edges_input_lsb"] == pytest.approx(15.48)
+
+
+def test_near_midrail_decisions(tmp_path):
+    # D5 rests at 0.54 VDD at the latch of case 1 (31.48 from 63)
+    columns = rest_at(near_table(NEAREST), NEAR_PERIOD, NEAR_LATCH, [(1, "d5", 0.54)])
+    names = [key for key in columns if key != "pin"]
+    write_table(tmp_path / "near.dat", names, [columns[key] for key in names])
+    values = figures(post(tmp_path, *NEAR))
+    assert values["midrail_decisions"] == 1
+    assert values["midrail_input_lsb"] == pytest.approx(31.48)
 
 
 def test_near_offset_skips_lead_in(tmp_path):

@@ -25,6 +25,7 @@ MID_SCALE        = 32
 CLOCK_TO_OUT     = 0.1e-6   # s, latch edge to valid register output
 GATE_LEAD        = 0.2e-6   # s, settling window of VG before each latch edge
 DECISION_LEAD    = 0.3e-6   # s, window before each latch edge that must hold no decision edge
+MIDRAIL          = (0.2, 0.8)  # of VDD, a decision between these at a latch edge is unsettled
 EDGE_GUARD       = 2e-9     # s, the clock edge itself, which kicks the supply, ends the window
 INPUT        = "iin"      # input current column of the gain bench
 
@@ -131,6 +132,13 @@ def conversion_figures(inputs, codes, table, edges, vdd):
                for column in DECISION_COLUMNS)
     figures.append(("late_edges", int(late.sum())))
     figures.append(("late_edges_input_lsb", inputs[int(np.argmax(late))] if late.any() else -1))
+
+    # a flop that samples a decision resting between the rails may read either way
+    levels = np.array([sample_levels(time, table[column], edges) for column in DECISION_COLUMNS])
+    resting = ((levels > MIDRAIL[0] * vdd) & (levels < MIDRAIL[1] * vdd)).sum(axis=0)
+    figures.append(("midrail_decisions", int(resting.sum())))
+    figures.append(("midrail_input_lsb",
+                    inputs[int(np.argmax(resting))] if resting.any() else -1))
 
     # The clock edge starts 0.5 ns before the latch time and kicks VG through
     # the supply, after the decisions are already held, so it is left out.
