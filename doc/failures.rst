@@ -713,3 +713,35 @@ calibrated DNL of 0.269 LSB at sample 20. Over two draws of 40 samples the
 worst uncalibrated DNL was thus 0.615 and 0.326 LSB, which points at the
 spread of the draw more than at the deck, but the sample of the run of
 05d405d was still not traced. The row is met and off the pending list.
+
+34. Trim steps over 1/16 LSB from the body effect of long stacks
+-----------------------------------------------------------------
+
+The model bench read the largest step of every trim DAC, from code 7 to code
+8, at 0.074 to 0.089 LSB over 40 samples at tt, against the 1/16 LSB of the
+step rows (clean-clone CI run of cae5d0b). The nominal model gave each bit's
+current against its ideal share of bit 3's unit: 0.934, 0.942, 0.959 and
+0.991 for bits 0 to 3 at node 0, the same at every node. Bits 0, 1 and 2 are
+stacks of 16, 8 and 4 unit halves under one gate, and the upper halves of a
+long stack sit on a raised source, so their threshold rises with the body
+effect and the stack carries less than its share. The lower bits together
+fell about 10 nA short, and that shortfall lands on the step where bit 3 takes
+over from bits 0 to 2.
+
+Attempt 1 widens the halves of the longer stacks: 1.235/18 in bit 2 and
+1.255/18 in bits 1 and 0, the widest that stays in the unit's model bin
+(1.26 um begins the next one). The nominal model then gave bit ratios of
+0.977 to 0.986, 0.993 to 1.002, 0.992 to 0.995 and 0.991 to 0.993, and steps
+of 0.061 to 0.064 LSB at every node (``signoff sim signoff/yelquant.toml model
+--corner tt --samples 0``). Over the 40 samples the largest step is now 0.062
+to 0.071 LSB, and trims 0 to 5 still miss their rows in 30 to 40 of the
+samples (``signoff sim signoff/yelquant.toml model --corner tt``). The other
+model rows held: calibrated DNL 0.269 LSB and INL 0.259 LSB, the thresholds at
+mid-code unchanged, as code 8 turns on bit 3 alone.
+
+The rows stay listed. Their limit equals the nominal step that the
+specification sets (1/16 LSB from -8 to +7), so any mismatch between the bits
+puts some step of the 15 above it. A design that meets the rows must make
+every nominal step smaller than 1/16 LSB by the spread of the bits, which the
+specification's step does not allow, or cut that spread by a larger area for
+the lower bits. Neither is tried yet.
