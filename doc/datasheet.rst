@@ -510,8 +510,8 @@ once, so that all parameters of a sample see one mismatch draw. A short ramp
 of the held comparison nodes finds each comparator's trip voltage. The nodes
 are then held there while the core steps through its states in one transient
 run, which gives the copy gains, every steered weight, each injection group
-and each comparator's trip current at mid-code and at trim codes 0, 1, 3 and
-7. The trips at all 16 codes are the trip at code 0 plus one step for each
+and each comparator's trip current at mid-code and at trim codes 0, 1, 3
+and 7. The trips at all 16 codes are the trip at code 0 plus one step for each
 bit set. The hold switches then open and a current step on each node gives
 the comparator's decision delay at 0.5 LSB of overdrive. The model then
 runs in Icarus with the calibration logic, once with the trims at mid-code
