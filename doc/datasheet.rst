@@ -99,7 +99,7 @@ The pins of the converter (yelquant_top) are given in the next table.
      - input current, 0 to 32 uA drawn out of the pin, which sat at 0.38 V
        (code 63) to 0.51 V (code 0) at tt, 0.31 to 0.43 V at ss_cold, 0.48
        to 0.64 V at ss_hot and 0.46 to 0.62 V at ff_hot over the latch edges
-       (run R, convert testbench, extracted array)
+       (run S, convert testbench, extracted array)
    * - IREF
      - analog input
      - reference current of 10 uA into the pin, which sat at 0.82 V at tt
@@ -233,7 +233,7 @@ The following rules must be kept at the pins.
 Every row of the specification and every row of the project's own is judged
 by ``signoff run signoff/yelquant.toml`` in CI. The next table gives each
 row's limit and its worst figure over the corners that the row names, from
-the clean-clone CI run R (section 12). Transistor figures simulate the drawn
+the clean-clone CI run S (section 12). Transistor figures simulate the drawn
 threshold array from its extracted capacitance, less its shorted dummies, with the other analog leaves
 as schematics with junction areas and estimated wire loads. The register runs
 in Icarus from its gate netlist through ngspice's ``d_cosim``, with its pin
@@ -286,9 +286,9 @@ does not name.
      - extracted array
    * - fullscale_gain
      - within 4 %
-     - -0.109
+     - -0.124
      - -0.126
-     - -0.090
+     - -0.089
      - -0.072
      - extracted array
    * - loop_phase_margin, 0.5 uA
@@ -328,7 +328,7 @@ does not name.
      - model, 40 samples
    * - inl_calibrated
      - within 0.75 LSB
-     - 0.251
+     - 0.259
      - 
      - 
      - 
@@ -342,7 +342,7 @@ does not name.
      - model, 40 samples
    * - model_agreement
      - at most 0.2 LSB rms
-     - 0.029
+     - 0.027
      - 
      - 
      - 
@@ -415,19 +415,26 @@ the residual after the search stays within its budget of 1/32 LSB.
      - 0
      - 0
      - extracted array
+   * - convert_midrail_decisions
+     - 0 decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
    * - convert_gate_settling
      - at most 0.5 mV
      - 0.011
-     - 0.024
-     - 0.226
+     - 0.029
+     - 0.225
      - 0.015
      - extracted array
    * - convert_vbn_spread
      - at most 0.5 mV
-     - 0.150
-     - 0.163
+     - 0.149
+     - 0.162
      - 0.136
-     - 0.161
+     - 0.156
      - extracted array
    * - near_far_codes
      - 0 codes
@@ -438,6 +445,13 @@ the residual after the search stays within its budget of 1/32 LSB.
      - extracted array
    * - near_late_edges
      - 0 edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - near_midrail_decisions
+     - 0 decisions
      - 0
      - 0
      - 0
@@ -494,7 +508,7 @@ the residual after the search stays within its budget of 1/32 LSB.
      - model, 40 samples
    * - trim0 to trim5_step
      - at most 1/16 LSB
-     - 0.089 (missed)
+     - 0.071 (missed)
      - 
      - 
      - 
@@ -518,7 +532,7 @@ runs in Icarus with the calibration logic, once with the trims at mid-code
 and once calibrated, and reads its 63 transitions from a sweep in steps of
 1/1000 LSB. INL is taken after endpoint offset and gain correction.
 
-The next table gives the worst figures of the 40 fixed-seed samples of run R.
+The next table gives the worst figures of the 40 fixed-seed samples of run S.
 
 .. list-table::
    :header-rows: 1
@@ -532,12 +546,12 @@ The next table gives the worst figures of the 40 fixed-seed samples of run R.
    * - DNL after calibration
      - within 0.5 LSB
      - 0.269 (sample 20)
-     - 0.051
+     - 0.047
      - dnl_calibrated, met
    * - INL after calibration
      - within 0.75 LSB
-     - 0.251 (sample 20)
-     - 0.046
+     - 0.259 (sample 6)
+     - 0.040
      - inl_calibrated, met
    * - DNL before calibration
      - within 0.5 LSB
@@ -557,10 +571,11 @@ mismatch draws, they read 0.359, 0.342 and 0.615 LSB, the last over its
 stretch limit at sample 20, which was not traced (failure record 33).
 
 The model's transitions agree with those of the transistor core at tt within
-0.029 LSB rms (row model_agreement, run R). The core's transitions are read
+0.027 LSB rms (row model_agreement, run S). The core's transitions are read
 from slow input ramps around each of the model's transitions, on the
-extracted array. In run R the core's major transitions at 15.5 and 31.5 LSB
-came 0.146 and 0.129 LSB earlier than the model's, an effect that the
+extracted array. In run S the core's major transitions at 15.5 and 31.5 LSB
+came 0.011 and 0.179 LSB earlier (0.146 and 0.129 LSB in run R, on the same
+core but for the trim DAC's off bits) than the model's, an effect that the
 model's static parameters do not capture (finding G4 of the design review).
 
 7. Calibration on transistors
@@ -613,7 +628,7 @@ crossings record (Corner crossings, sections 1 to 7).
 
 The calibration engine and the output register are synthesisable
 SystemVerilog (``rtl/``), mapped by Yosys onto sky130_fd_sc_hd in 2546 um2
-(232 cells, 58 of them flops, in the synthesis of run R). The stock
+(232 cells, 58 of them flops, in the synthesis of run S). The stock
 OpenROAD flow places and routes them in a
 100 um square and times the routed design with its extracted parasitics at
 the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, with 5 % derate on
@@ -639,8 +654,8 @@ The threshold array with its reference mirror is drawn in Magic Tcl
 dummies. Each unit is two 1.2/18 halves in series, drawn as a cell of 2.2 x
 37.15 um whose size the device table sets for the schematic and the layout
 alike. The array measures 383.1 x 356.7 um (136322 um2), as
-``make layout`` drew it in run R. Its own sign-off
-configuration (``signoff/threshold_array.toml``) passed DRC and LVS in run R,
+``make layout`` drew it in run S. Its own sign-off
+configuration (``signoff/threshold_array.toml``) passed DRC and LVS in run S,
 and simulates its extracted netlist. Every inner net is labelled on its
 track, so that ``layout/extract.tcl`` names it as the schematic does, and the
 converter's benches simulate that extraction less the 676 dummies, whose four
@@ -654,7 +669,7 @@ from the same script, is shown below.
 ----------
 
 The curves below are drawn by ``doc/plots.py`` (``make plots``) from the
-folder of run R.
+folder of run S.
 
 The loop gain of the regulated-cascode input loop, opened at the follower
 gate, at 0.5 uA and 32 uA and the four corners, is shown below. Schematic
@@ -688,7 +703,9 @@ Every figure in this datasheet names one of the runs in the next table. Run R
 took 2397 s (40 minutes) on 8 cores, within the 45 minutes that CI must never
 pass but over the 30 that it aims at: 2226 s for the rows and 81 s for the
 three planted faults, each of which was caught. Failure record 28 gives each
-testbench's run time in it.
+testbench's run time in it. Run S, on the trim DAC of failure record 34, took
+2336 s with other work on up to four of the cores for about its first half
+hour, and caught the same three faults.
 
 .. list-table::
    :header-rows: 1
@@ -697,12 +714,15 @@ testbench's run time in it.
    * - Run
      - Command
      - Netlist
-   * - R
-     - ``bash .ci/run`` on a clean clone of cae5d0b with ``../shared``
+   * - S
+     - ``bash .ci/run`` on a clean clone of 8e40f20 with ``../shared``
        beside it, an empty HOME and CI=true
      - extracted array less its shorted dummies, schematic leaves, register
        co-simulated (extracted kit cells in the power testbench); model;
        routed logic
+   * - R
+     - ``bash .ci/run`` on a clean clone of cae5d0b, the same way
+     - the same, with every half of the trim DACs at 1.2/18
    * - N
      - ``bash .ci/run`` on a clean clone of 97cae3b, the same way
      - extracted array of 1/15 unit halves, schematic leaves, extracted
@@ -738,9 +758,9 @@ with its reason, and CI prints that list.
    * - window_high_margin
      - -45.8 mV at ss_hot against 0 mV. The high clamp sits above the copy cascode's edge at 1.62 V and 125 C. Three attempts are in the design failures record, and every code is still read at ss_hot.
    * - trim0_step to trim5_step
-     - the step from trim code 7 to code 8 is 0.074 to 0.089 LSB against 1/16 LSB over the 40 samples of run R, while the mean step is about 0.061 LSB. No attempt is made yet.
+     - the largest step is 0.066 to 0.071 LSB against 1/16 LSB over the 40 samples of run S, after the lower bits were widened for the body effect of their stacks (0.074 to 0.089 LSB before). The limit equals the specification's nominal step, so the spread between the bits puts some step over it (failure record 34).
    * - ci_wall_time
-     - CI took 40 minutes in run R, within the 45 that it must never pass but over the 30 that it aims at (section 12 and failure record 28).
+     - CI took 40 minutes in run R and 39 minutes in run S, within the 45 that it must never pass but over the 30 that it aims at (section 12 and failure record 28).
    * - review findings G1 to G5 and H1 to H5
      - the quiet shared lines, the regenerating comparator, the near testbench at the real transitions and the calibration that sees the conversion thresholds are not built (design review, section 5).
    * - register_sparkle_codes

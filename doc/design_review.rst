@@ -318,13 +318,16 @@ stands on the pending list.
      - high
      - open; taken by the quiet shared lines (TR, VBL and VBH driven from a
        low impedance) with a bench that flips D5 and prints each shared
-       line's excursion as the current that it moves at node 5
+       line's excursion as the current that it moves at node 5. A first cut
+       of followers is reviewed in section 6 and not yet in the converter
    * - G2
      - Without regeneration, 17 of 85 latch edges in slow ramps at tt saw a
        decision between 20 and 80 % of VDD.
      - high
      - open; taken by the regenerating comparator (the bound on decision
-       time of F4), after G1
+       time of F4), after G1. The convert and near testbenches now count
+       decisions between 20 and 80 % of VDD at their latch edges, with a
+       row each, though neither brings an input near a real transition
    * - G3
      - The near bench steps to the nominal transitions, which lie 0.05 to
        0.2 LSB above the real ones, so no comparator is near its trip point.
@@ -388,3 +391,198 @@ stands on the pending list.
      - medium
      - open; taken with G5 (the two samples of a trial must agree, inside
        128 cycles)
+
+6. Review of the clamp line followers
+-------------------------------------
+
+A first cut of the quiet clamp lines was drawn in the bias generator: the
+replicas of VBL and VBH keep their structure, and a five-transistor follower
+of 2 uA on each line drives the six comparators' clamp gates, so that TR sees
+no comparator. Its block testbench (``lines``) loads the lines with six
+comparators and kicks each with 0.24 pC. In that testbench the lines kept
+within 0.1 mV of their level 1.8 us after the kick at tt, ss_cold and ff_hot
+and within 0.98 mV at ss_hot, the followers added 3.7 to 4.0 uA, and the
+power testbench read 592.7 uW at tt. One reviewer who had not worked on the
+design read it with the specification and the plan, and ran the block with
+probes of its own. The first cut is kept out of the converter until the
+findings below are mended, so no converter testbench has run it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 52
+
+   * - Ref
+     - Failing case
+     - Severity
+     - State
+   * - L1
+     - The followers shorten the tail of a kick but not its peak, which the
+       4.8 pF on each line still sets. With the charge that five lower nodes
+       put on the lines when they swing (about 60 fC on VBL and 23 fC on
+       VBH, measured at tt), the net clamp current at a node held at the
+       trip point moved by 16 to 27 nA at the peak, 9.6 to 14 nA after
+       0.2 us and under 0.12 nA after 1.8 us, against the higher decision.
+       A lower bit can flip up to about 1.5 us after the step, so a latch
+       edge may come 0.3 us after the last kick, with 5 to 8 nA left.
+     - high
+     - open; the reviewer suggests clamp replicas at about 6 nA in place of
+       62 nA, which cuts the 1.7 to 2 nA that each millivolt moves by about
+       ten, or lines of each comparator's own, with the limit stated as the
+       peak under h and the level at the latch edge under h/2
+   * - L2
+     - The tail of the VBH follower (a 2/4 copy of PB) falls out of
+       saturation at tt, ss_hot and ff_hot (0.23 V across it against 0.35 V
+       at ss_hot), so its current drops to 1.67 uA and the supply reaches
+       the follower; VBH at ss_hot is the only line not settled at 1.8 us.
+     - medium
+     - open; a tail from a master of its own at a lower overdrive, or a
+       low-threshold input pair
+   * - L3
+     - The high clamp's replica sits at 65 mV at ss_cold, where its stack of
+       eight halves is in triode and carries 33 nA in place of 62 nA, so the
+       two clamps differ by 23 nA at the trip point and drift by about
+       35 nA over temperature after calibration. This was in the bias
+       generator before the followers.
+     - medium
+     - open; a sink that works with under 40 mV across it, or a higher
+       replica level
+   * - L4
+     - Above the followers' bandwidth the lines follow their capacitor
+       dividers to the rails, and 50 mV at 2 MHz on VDD moved the clamp
+       current at the trip point by 2.4 to 3.5 nA, so h must exceed about
+       5 to 7 nA from the lines alone.
+     - medium
+     - open; the line capacitors returned to a node that follows TR, or
+       followers faster than 2 MHz
+   * - L5
+     - The specification asks that every feedback amplifier's stability be
+       shown; the followers' phase margin (84 to 91 degrees) came from an AC
+       run kept out of the project.
+     - medium
+     - open; a loop testbench of each follower with its real load at every
+       corner, with a row, before the followers go into the converter
+   * - L6
+     - The testbench's kick is about 4 times the real charge on VBL and 10
+       times on VBH, equal on both lines, and timed from the kick rather
+       than from the last lower flip to the latch edge.
+     - low
+     - open; the measured charge of a swinging node, with the peak and the
+       level at the latch edge printed
+   * - L7
+     - The lines reach their final level 40 to 50 us after the supply starts
+       to rise (ss_cold the latest), since the 62 nA replica currents slew
+       their 1.25 pF; the start-up testbench counts from 60 us.
+     - low
+     - open; the margin to be checked in the start-up testbench
+   * - L8
+     - Follower offsets of -5.1 and +5.7 mV at ss_cold, common to all six
+       comparators, about 3.6 nA at the trip point; noise of about 0.3 to
+       0.4 nA rms at a node at tt.
+     - low
+     - accepted; calibration removes a common offset
+
+7. Review of the regenerating comparator
+----------------------------------------
+
+A first cut of the regenerating comparator was drawn: a source branch
+(nfet 3.6/1 on VBL) and a sink branch (pfet_lvt 7.2/1 on VBH), each 0.3 of
+its clamp's width, switched onto the node by D through a small switch of
+each type. Its block testbench (``hysteresis``) ramps one comparator's node
+current up and down at 1 nA/us beside a copy of the plain comparator, on the
+bias generator without followers. There it read h of 27.3, 21.5, 25.3 and
+18.8 nA at tt, ss_cold, ss_hot and ff_hot against linear bands of 5.8, 3.1,
+3.9 and 16.7 nA without the feedback. One reviewer who had not worked on the
+design read it with the specification and the plan, and ran the comparator
+alone, 40 mismatch samples of it, and six of them on the bias generator with
+the followers of section 6, each short run on one core. The first cut is kept
+out of the converter, and no converter testbench has run it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 52
+
+   * - Ref
+     - Failing case
+     - Severity
+     - State
+   * - K1
+     - On the clamp lines without followers the regeneration oscillates: with
+       node 5 ramped through its trip and the lower nodes driven from D5, D5
+       made 74 edges at tt and 84 at ss_cold where the plain comparator made
+       2. On the followers of section 6 it made 2 at every corner.
+     - high
+     - open; the comparator goes in only after the quiet lines, and its
+       figures are to be taken again on them
+   * - K2
+     - The switched branches now make most of the line kick: one flip of D5
+       moves VBL by 5.0 to 7.3 mV at its peak and 3.3 mV after 0.2 us at tt
+       (measured on the followers), against 0.6 to 0.75 mV for the plain
+       comparator, about 14 nA and 8 nA against comparator 5's own decision
+       (estimate), roughly h/2.
+     - high
+     - open; branches kept conducting and their current steered by D and DB
+       into the node or a dump, or switched on the drain side, with the
+       lines testbench loaded by six regenerating comparators
+   * - K3
+     - A decision can rest between the rails: the sink switch conducts only
+       while D is below N by a threshold and the source switch only while D
+       is above N by one, so both are off for D from about 0.35 to 1.3 V at
+       tt. At ff_hot every one of 40 samples had 2.5 to 5 nA of input where D
+       rests at 20 to 38 % of VDD, and a slow ramp crossed 20 to 80 % over
+       0.7 nA; the snap also depends on the node's capacitance.
+     - high
+     - open; one current steered by D and DB with no dead zone, each fold
+       large enough on its own, and rows for the static fold and for time
+       spent between 20 and 80 % at every corner with the real node load
+   * - K4
+     - h over mismatch leaves too little room between the band and one trim
+       step: 28.6 +- 2.1 nA at tt with 5 of 40 samples over 31.25 nA, 16.4 +-
+       2.2 nA at ss_cold, and at ff_hot a band of 15.3 to 21.6 nA against a
+       dynamic h of about 17 to 24 nA (estimate from the static 0.74 ratio).
+     - high
+     - open; a narrower band at ff_hot (more first-stage gain, or less clamp
+       current at the trip point), then a ratio of about 0.2, with h rows on
+       40 mismatch samples
+   * - K5
+     - With VBH at its floor at ss_cold the sink branch moves the trip by
+       4.1 nA and the source branch by 17.4 nA, which is the 6.6 nA shift of
+       the centre.
+     - medium
+     - open; the same mend as L3 (headroom for the high clamp's replica)
+   * - K6
+     - With 50 mV at 2 MHz on VDD one comparator on the follower lines
+       toggles within 7 nA of its rising trip at tt and ff_hot and within
+       3 nA at ss_cold, before the copies and the array add their own share.
+     - medium
+     - open; a core ripple case near 31.5 LSB and in the near testbench, as
+       H3 asks
+   * - K7
+     - Neither the model nor the calibration carries h: the model's deck
+       holds each node where D is at half the supply, where both switches
+       are off, so it reads the plain comparator. A model of the search put
+       the spread of the trimmed threshold at 52.7 to 64.7 nA for h of 21.5
+       to 33.5 nA, against 31.2 nA without hysteresis.
+     - medium
+     - open; rising and falling trips per comparator in the model, and DNL in
+       both sweep directions, as H4 asks
+   * - K8
+     - The comparator's own node capacitance is 42.9 to 47.6 fF, against 37.3
+       to 41.7 fF before, over the 40 fF that the plan allows a node with the
+       array.
+     - medium
+     - open; the budget was already exceeded before this change and is to be
+       restated or met
+   * - K9
+     - The testbench drives an ideal current into a 30 fF stand-in on the old
+       bias generator and reads a dynamic trip on a ramp.
+     - low
+     - open; the real node load and lines, a static fold check and mismatch
+   * - K10
+     - The first inverter draws 4.1 uA at tt and 20.5 uA at ff_hot while the
+       node sits at its trip, about 25 uA for six at tt against the 10 uA
+       that the plan gives the comparators, trims and logic.
+     - low
+     - open; not caused by this change. The plan limits the crowbar current
+       to 5 uA a comparator while its node hovers at the trip, which 4.1 uA
+       meets; the current with the nodes on their clamps is not yet set
+       against the 10 uA budget

@@ -735,9 +735,10 @@ Attempt 1 widens the halves of the longer stacks: 1.235/18 in bit 2 and
 of 0.061 to 0.064 LSB at every node (``signoff sim signoff/yelquant.toml model
 --corner tt --samples 0``). Over the 40 samples the largest step is now 0.062
 to 0.071 LSB, and trims 0 to 5 still miss their rows in 30 to 40 of the
-samples (``signoff sim signoff/yelquant.toml model --corner tt``). The other
-model rows held: calibrated DNL 0.269 LSB and INL 0.259 LSB, the thresholds at
-mid-code unchanged, as code 8 turns on bit 3 alone.
+samples (``signoff sim signoff/yelquant.toml model --corner tt``, and the
+same figures in the clean-clone CI run of 8e40f20). The other model rows
+held: calibrated DNL 0.269 LSB and INL 0.259 LSB, the thresholds at mid-code
+unchanged, as code 8 turns on bit 3 alone.
 
 The rows stay listed. Their limit equals the nominal step that the
 specification sets (1/16 LSB from -8 to +7), so any mismatch between the bits

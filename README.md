@@ -78,14 +78,15 @@ built yet, are listed in `signoff/pending` with their reasons.
 
 | Run | Command | Netlist |
 |---|---|---|
-| R | `bash .ci/run` on a clean clone of cae5d0b with `../shared` beside it, an empty HOME and CI=true | extracted array less its shorted dummies; register co-simulated; model; routed logic |
+| S | `bash .ci/run` on a clean clone of 8e40f20 with `../shared` beside it, an empty HOME and CI=true | extracted array less its shorted dummies; register co-simulated; model; routed logic |
+| R | `bash .ci/run` on a clean clone of cae5d0b, the same way | the same, with the trim DAC's halves all 1.2/18 |
 | N | `bash .ci/run` on a clean clone of 97cae3b, the same way | extracted array; register as extracted kit cells; model; routed logic |
 | L | `signoff sim crossings/calibrate.toml calibrate --corner tt` on a820b7a | extracted array, whole logic co-simulated |
 | K | `make calibrate CALIBRATE_CORNERS=tt` on 97cae3b, codes read from its data by the convert script | extracted array, whole logic as kit cells |
 | M | the convert decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic |
 
 The next table lists every row of the specification with its figure from
-run R, the worst over the corners or samples that the row names.
+run S, the worst over the corners or samples that the row names.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -98,9 +99,9 @@ run R, the worst over the corners or samples that the row names.
 | startup | 0 wrong codes | 0 at each corner | all | met |
 | codes_1msps (stretch) | 0 wrong codes | not run in CI; 0 at tt and ss_cold, 1 at ss_hot and ff_hot (M) | all | missed |
 | dnl_calibrated | within 0.5 LSB | 0.269 LSB (sample 20) | tt, 40 samples | met |
-| inl_calibrated | within 0.75 LSB | 0.251 LSB (sample 20) | tt, 40 samples | met |
+| inl_calibrated | within 0.75 LSB | 0.259 LSB (sample 6) | tt, 40 samples | met |
 | dnl_uncalibrated (stretch) | within 0.5 LSB | 0.326 LSB (sample 6) | tt, 40 samples | met |
-| model_agreement | at most 0.2 LSB rms | 0.029 LSB | tt | met |
+| model_agreement | at most 0.2 LSB rms | 0.027 LSB | tt | met |
 | calibration_cycles | at most 128 cycles | 120 cycles | none | met |
 | logic_failures | 0 failed checks | 0 | none | met |
 | reset_unknowns | 0 unknown outputs | 0 | none | met |
@@ -115,25 +116,27 @@ following table, from the same run.
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | convert_late_edges | 0 edges | 0 at each corner | all | met |
+| convert_midrail_decisions | 0 decisions | 0 at each corner | all | met |
 | convert_gate_settling | at most 0.5 mV | 0.226 mV (ss_hot) | all | met |
-| convert_vbn_spread | at most 0.5 mV | 0.163 mV (ss_cold) | all | met |
+| convert_vbn_spread | at most 0.5 mV | 0.162 mV (ss_cold) | all | met |
 | near_far_codes | 0 codes | 0 at each corner | all | met |
 | near_late_edges | 0 edges | 0 at each corner | all | met |
+| near_midrail_decisions | 0 decisions | 0 at each corner | all | met; the near inputs lie on one side of the real transitions (design review, G3) |
 | window_low_margin | at least 0 mV | 54.0 mV (ss_hot) | all | met |
 | window_high_margin | at least 0 mV | -45.8 mV (ss_hot); 47.9 to 74.2 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
 | copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.091 to 0.098 % | tt, 40 samples | met |
 | weight5_node0 to node4_unit_spread | sigma at most 0.6 % | 0.43 to 0.57 % (0.47 % at node 0) | tt, 40 samples | met |
 | dnl_calibrated_typical | within 0.5 LSB | 0.006 LSB | tt, no mismatch | met |
 | trip0_trimmable to trip5_trimmable | -7/16 to +8/16 LSB | -0.216 to +0.126 LSB | tt, 40 samples | met |
-| trim0_step to trim5_step | at most 1/16 LSB | 0.089 LSB (trim 5, code 7 to 8) | tt, 40 samples | missed; no attempt yet |
+| trim0_step to trim5_step | at most 1/16 LSB | 0.071 LSB (trim 5) | tt, 40 samples | missed; one attempt in failure record 34 |
 
 In runs K and L at tt the converter calibrated itself on transistors and then
 read every integer input as its code (datasheet, section 7); neither was run at
 ss_cold.
 
-In run R the array's own configuration passed DRC, LVS and its span row, and
+In run S the array's own configuration passed DRC, LVS and its span row, and
 its planted fault (a drain via shifted in the array layout) made LVS fail.
-The converter's three planted faults were caught in run R. Swapped gates of
+The converter's three planted faults were caught in run S. Swapped gates of
 one steering pair read the mid-scale code 16 LSB off on the ripple row
 (limit 1 LSB). A calibration search that keeps a trial bit where D is low
 gave 84600 failed checks in the logic bench. A bit 5 weight group at node 0
@@ -165,7 +168,8 @@ but over the 30 that it aims at (listed as ci_wall_time), against 5120 s in
 run N: 2226 s for the rows of `signoff/yelquant.toml`, 81 s
 for its three planted faults, and the rest for the build, the tests and the
 array's own configuration. Failure record 28 gives the three attempts and the
-time of every testbench in run R.
+time of every testbench in run R. Run S took 2336 s, with other work on up to
+four of the cores for about its first half hour.
 
 Further targets run outside CI. `make logic-bench` runs the logic bench alone
 in about two seconds, and `make flow` runs the stock OpenROAD flow in about
