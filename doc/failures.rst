@@ -475,8 +475,13 @@ window runs.
 
 Two more cuts were tried and left out. State edges of 0.5 us in place of
 20 ns in the model's states run took 3273 iterations against 3179, so the
-edges are not what costs; the nodes held at each comparator's trip point are
-the likelier cost, and are left as they are. The startup run at tt spends
+edges are not what costs. Two later trials on the nominal deck (``signoff
+sim signoff/yelquant.toml model --corner tt --samples 0``) ruled out two more
+causes: with the nodes held 30 mV above each trip point, where no comparator
+sits at its balance, the states run took 3357 iterations against 3184, and
+under the trapezoidal rule it took 2470 but the held currents rang, so node 5
+still moved by 151 nA at the end of the input state and the deck failed its
+drift check. Where the deck's iterations go is not known yet. The startup run at tt spends
 1132 of its 3967 time points in the first 0.25 us, while the supply is under
 45 mV and the input source already draws current out of IIN (clean-clone CI
 run of 05d405d); the bench is left as it is, since that early load is part of
