@@ -399,12 +399,15 @@ A first cut of the quiet clamp lines was drawn in the bias generator: the
 replicas of VBL and VBH keep their structure, and a five-transistor follower
 of 2 uA on each line drives the six comparators' clamp gates, so that TR sees
 no comparator. Its block testbench (``lines``) loads the lines with six
-comparators and kicks each with 0.24 pC. In that testbench the lines kept
-within 0.1 mV of their level 1.8 us after the kick at tt, ss_cold and ff_hot
-and within 0.98 mV at ss_hot, the followers added 3.7 to 4.0 uA, and the
-power testbench read 592.7 uW at tt. One reviewer who had not worked on the
-design read it with the specification and the plan, and ran the block with
-probes of its own. The first cut is kept out of the converter until the
+comparators and kicks each with 0.24 pC. In that testbench (``signoff sim
+signoff/yelquant.toml lines`` at each corner on the first cut, schematic
+netlists) the lines kept within 0.1 mV of their level 1.8 us after the kick
+at tt, ss_cold and ff_hot and within 0.98 mV at ss_hot, and the followers
+added 3.7 to 4.0 uA. The power testbench read 592.7 uW at tt (``signoff sim
+signoff/yelquant.toml power --corner tt`` on the first cut, extracted
+array). One reviewer who had not worked on the design read it with the
+specification and the plan, and ran the block with probes of its own in
+short ngspice runs kept out of the project, on the schematic netlists. The first cut is kept out of the converter until the
 findings below are mended, so no converter testbench has run it.
 
 .. list-table::
@@ -489,12 +492,15 @@ A first cut of the regenerating comparator was drawn: a source branch
 its clamp's width, switched onto the node by D through a small switch of
 each type. Its block testbench (``hysteresis``) ramps one comparator's node
 current up and down at 1 nA/us beside a copy of the plain comparator, on the
-bias generator without followers. There it read h of 27.3, 21.5, 25.3 and
+bias generator without followers. There (``signoff sim
+signoff/yelquant.toml hysteresis`` at each corner on the first cut,
+schematic netlists) it read h of 27.3, 21.5, 25.3 and
 18.8 nA at tt, ss_cold, ss_hot and ff_hot against linear bands of 5.8, 3.1,
 3.9 and 16.7 nA without the feedback. One reviewer who had not worked on the
 design read it with the specification and the plan, and ran the comparator
 alone, 40 mismatch samples of it, and six of them on the bias generator with
-the followers of section 6, each short run on one core. The first cut is kept
+the followers of section 6, in short ngspice runs on one core kept out of
+the project, on the schematic netlists. The first cut is kept
 out of the converter, and no converter testbench has run it.
 
 .. list-table::

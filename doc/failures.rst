@@ -457,7 +457,9 @@ Attempt 3 looked first at what a step of the transient benches costs.
 Of the 2353 devices that Magic extracts from the drawn array, 676 are dummies
 with drain, gate, source and body all on VSS. They carry no current and no
 charge, but ngspice evaluates every one of them at every iteration. A 12 us
-excerpt of the convert deck at tt, run alone with and without them, took
+excerpt of the convert deck at tt (the deck and extracted netlists of the
+clean-clone CI run of 05d405d, run by ngspice alone on one core), with and
+without them, took
 58.5 s and 39.7 s of analysis, with the same 876 time points and 4933
 iterations in both runs. The array's layout now labels every inner net on its
 track, ``layout/extract.tcl`` extracts the flat array with Magic with its
@@ -724,7 +726,8 @@ spread of the draw more than at the deck, but the sample of the run of
 
 The model bench read the largest step of every trim DAC, from code 7 to code
 8, at 0.074 to 0.089 LSB over 40 samples at tt, against the 1/16 LSB of the
-step rows (clean-clone CI run of cae5d0b). The nominal model gave each bit's
+step rows (model bench on the extracted array, clean-clone CI run of
+cae5d0b). The nominal model of the same run gave each bit's
 current against its ideal share of bit 3's unit: 0.934, 0.942, 0.959 and
 0.991 for bits 0 to 3 at node 0, the same at every node. Bits 0, 1 and 2 are
 stacks of 16, 8 and 4 unit halves under one gate, and the upper halves of a
@@ -751,3 +754,32 @@ puts some step of the 15 above it. A design that meets the rows must make
 every nominal step smaller than 1/16 LSB by the spread of the bits, which the
 specification's step does not allow, or cut that spread by a larger area for
 the lower bits. Neither is tried yet.
+
+35. First cuts of the quiet lines and the regenerating comparator
+-----------------------------------------------------------------
+
+Both first cuts failed their reviews (design review, sections 6 and 7), and
+neither went into the converter. The figures below are block testbenches on
+schematic netlists (``signoff sim signoff/yelquant.toml lines`` and
+``hysteresis`` at each corner) and the reviewers' own short runs.
+
+The followers on VBL and VBH shortened the tail of a line kick but not its
+peak, which the 4.8 pF on each line still sets, so a flip of the lower nodes
+moved a held node's clamp current by 16 to 27 nA at the peak. The VBH
+follower's tail, a 2/4 copy of PB, also fell out of saturation at tt, ss_hot
+and ff_hot, which left VBH 0.98 mV off its level 1.8 us after a kick at
+ss_hot. A second cut feeds that tail from a master of its own at a lower
+overdrive, which left VBH within 0.54 mV there, and adds a loop testbench
+(phase margin 84 to 91 degrees); the peak of the kick is not mended yet.
+
+The regenerating comparator switched its feedback branches onto the node by
+D alone. On the clamp lines without followers its delayed feedback made D5
+toggle 74 times at tt where the plain comparator made 2 edges. Its two
+switches also left a dead zone in which neither conducts, so at ff_hot every
+one of 40 samples had an input range where D rested at 20 to 38 % of VDD,
+and each switching branch kicked VBL by up to 7.3 mV. A second cut keeps
+both currents flowing and steers them by D and its local complement, on the
+followers' lines: h of 9.8 to 16.2 nA over the corners above a band of 0.7
+to 1.9 nA, 9.5 to 22.6 nA over 40 samples at tt and ff_hot, and 0.46 mV of
+kick on VBL. Its trip centre moved up by 3 to 9 nA, and it has had no review
+yet.

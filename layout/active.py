@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# active.py  Extracted array netlist without its dummies
+# ---------------------------------------------------------------------------
 """Flat netlist of the drawn threshold array for the transistor benches.
 
 Reads Magic's flat extraction (layout/extract.tcl) and writes the array as the
