@@ -119,8 +119,10 @@ T {33/33 and 36/36
 so the line follows the trip
 replica's share of 2 MHz supply
 ripple and holds the clamp charge} 8200 -380 0 0 0.2 0.2 {}
-T {2/4
-2 uA tail, a PB copy} 8950 -568 0 0 0.2 0.2 {}
+T {16/4
+2 uA tail from its own master,
+saturated with 0.22 V across
+it (ss, 1.62 V, 125 C)} 8950 -568 0 0 0.2 0.2 {}
 T {16/2
 regular threshold, so the
 pair drains stay above the
@@ -136,6 +138,17 @@ mirror output, drives VBH} 9190 150 0 0 0.2 0.2 {}
 T {32/32 and 38/38
 2.0 pF to VDD and
 2.9 pF to VSS, as for VBL} 9430 40 0 0 0.2 0.2 {}
+T {8/4
+tail master at 1 uA,
+its overdrive low, so
+the 16/4 tail is in
+saturation at 0.22 V} 8180 298 0 0 0.2 0.2 {}
+T {4 x 1.2/18
+four array units,
+1 uA} 8180 472 0 0 0.2 0.2 {}
+T {4 x 1.2/18
+lower half of
+the unit stack} 8180 572 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -700 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -300 740 0 1 {name=p1 lab=VSS}
 C {ipin.sym} -300 680 0 0 {name=p2 lab=VBN}
@@ -240,7 +253,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 7680 500 0 0 {name=MLTA L=18 W=1.2 nf=1 mult=8 ad
 C {sky130_fd_pr/nfet_01v8.sym} 7680 600 0 0 {name=MLTB L=18 W=1.2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 8160 -480 0 0 {name=CLP model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 8160 -360 0 0 {name=CLN model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 8880 -540 0 0 {name=MHT L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 8880 -540 0 0 {name=MHT L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 8640 -300 0 0 {name=MHI L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 9120 -300 0 0 {name=MHF L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 8640 100 0 0 {name=MHD L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -258,7 +271,7 @@ C {lab_wire.sym} 7700 -100 0 1 {name=l56 sig_type=std_logic lab=LT}
 C {lab_wire.sym} 7700 550 0 1 {name=l57 sig_type=std_logic lab=LTM}
 C {lab_pin.sym} 8300 -420 0 1 {name=l58 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 9000 -540 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 8800 -540 0 0 {name=l60 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 8800 -540 0 0 {name=l60 sig_type=std_logic lab=HM}
 C {lab_pin.sym} 8540 -300 0 0 {name=l61 sig_type=std_logic lab=VBH_REF}
 C {lab_pin.sym} 8760 -300 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 9240 -300 0 1 {name=l63 sig_type=std_logic lab=VDD}
@@ -268,6 +281,13 @@ C {lab_pin.sym} 8760 100 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 9240 100 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 9480 -20 0 1 {name=l68 sig_type=std_logic lab=VBH}
 C {lab_pin.sym} 9640 -160 0 0 {name=l69 sig_type=std_logic lab=VBH}
+C {sky130_fd_pr/pfet_01v8.sym} 8420 380 0 0 {name=MHM L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8420 500 0 0 {name=MHSA L=18 W=1.2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8420 600 0 0 {name=MHSB L=18 W=1.2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8440 320 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 8520 380 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 8440 450 0 1 {name=l73 sig_type=std_logic lab=HM}
+C {lab_wire.sym} 8440 550 0 1 {name=l74 sig_type=std_logic lab=HSM}
 N 9640 -460 9760 -460 {lab=VCN}
 N 9640 -400 9760 -400 {lab=VCP}
 N 9640 -340 9760 -340 {lab=VCG}
@@ -571,7 +591,9 @@ N 8900 -700 9380 -700 {lab=VDD}
 N 6680 740 7700 740 {lab=VSS}
 N 7700 740 7800 740 {lab=VSS}
 N 7800 740 8160 740 {lab=VSS}
-N 8160 740 8660 740 {lab=VSS}
+N 8160 740 8440 740 {lab=VSS}
+N 8440 740 8540 740 {lab=VSS}
+N 8540 740 8660 740 {lab=VSS}
 N 8660 740 9140 740 {lab=VSS}
 N 9140 740 9380 740 {lab=VSS}
 N 6500 680 7640 680 {lab=VBN}
@@ -622,7 +644,7 @@ N 7800 500 7800 600 {lab=VSS}
 N 7800 600 7800 740 {lab=VSS}
 N 8900 -570 8900 -700 {lab=VDD}
 N 8900 -540 9000 -540 {lab=VDD}
-N 8860 -540 8800 -540 {lab=PB}
+N 8860 -540 8800 -540 {lab=HM}
 N 8900 -510 8900 -460 {lab=HT}
 N 8900 -460 8900 -400 {lab=HT}
 N 8660 -330 8660 -400 {lab=HT}
@@ -658,3 +680,22 @@ N 9380 -70 9380 -20 {lab=VBH}
 N 9380 -20 9380 30 {lab=VBH}
 N 9380 90 9380 740 {lab=VSS}
 N 9640 -160 9760 -160 {lab=VBH}
+N 7640 680 8380 680 {lab=VBN}
+N 8440 350 8440 320 {lab=VDD}
+N 8440 380 8520 380 {lab=VDD}
+N 8400 380 8380 380 {lab=HM}
+N 8380 380 8380 440 {lab=HM}
+N 8380 440 8440 440 {lab=HM}
+N 8440 410 8440 440 {lab=HM}
+N 8440 440 8440 470 {lab=HM}
+N 8440 530 8440 550 {lab=HSM}
+N 8440 550 8440 570 {lab=HSM}
+N 8440 630 8440 740 {lab=VSS}
+N 8400 500 8380 500 {lab=VBN}
+N 8400 600 8380 600 {lab=VBN}
+N 8380 500 8380 600 {lab=VBN}
+N 8380 600 8380 680 {lab=VBN}
+N 8440 500 8540 500 {lab=VSS}
+N 8440 600 8540 600 {lab=VSS}
+N 8540 500 8540 600 {lab=VSS}
+N 8540 600 8540 740 {lab=VSS}
