@@ -13,7 +13,7 @@ vss_tie  VSS 0 0
 
 * Each loop is closed for DC through the inductor and driven for AC through
 * the capacitor, at the feedback gate of its follower.
-xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF VBL_GATE VBH_GATE bias_gen_open
+xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF VCPI VBL_GATE VBH_GATE bias_gen_open
 lbreak_vbl  VBL VBL_GATE 1t
 cinject_vbl VBL_GATE DRIVE_VBL 1
 vdrive_vbl  DRIVE_VBL 0 dc 0 ac 1

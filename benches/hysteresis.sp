@@ -24,8 +24,8 @@ xunit_lo UNIT VBN VSS VSS sky130_fd_pr__nfet_01v8 L=18 W=1.2 nf=1 ad=0.348 as=0.
 
 * The plain comparator and the open copy share a second bias cell, so that
 * their decisions do not kick the lines of the comparator under test.
-xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF bias_gen
-xbiasr   VDD VSS VBN VCNR VCPR VCGR VBLR VBHR VBFR bias_gen
+xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF VCPI bias_gen
+xbiasr   VDD VSS VBN VCNR VCPR VCGR VBLR VBHR VBFR VCPIR bias_gen
 
 * ---------------------------------------------------------------------------
 * Reference comparators

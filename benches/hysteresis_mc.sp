@@ -19,8 +19,8 @@ xunit_lo UNIT VBN VSS VSS sky130_fd_pr__nfet_01v8 L=18 W=1.2 nf=1 ad=0.348 as=0.
 
 * The open copy has a bias cell of its own, so that neither decision kicks
 * the other's lines.
-xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF bias_gen
-xbiaso   VDD VSS VBN VCNO VCPO VCGO VBLO VBHO VBFO bias_gen
+xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF VCPI bias_gen
+xbiaso   VDD VSS VBN VCNO VCPO VCGO VBLO VBHO VBFO VCPIO bias_gen
 
 * ---------------------------------------------------------------------------
 * Comparator and its open copy

@@ -21,7 +21,7 @@ vss_tie  VSS 0 0
 
 * bias generator, its supply current measured
 vbias    VDD VDDB 0
-xbias    VDDB VSS VBN VCN VCP VCG VBL VBH VBF bias_gen
+xbias    VDDB VSS VBN VCN VCP VCG VBL VBH VBF VCPI bias_gen
 
 * reference into forty cascoded units, as in the array
 iref     VSUP VBN dc 10u

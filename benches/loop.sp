@@ -21,8 +21,8 @@ cinject  FG DRIVE 1
 vdrive   DRIVE 0 dc 0 ac 1
 
 * blocks of the core around the loop, at their own operating points
-xbias    VDD VSS IREF VCN VCP VCG VBL VBH VBF bias_gen
-xmirror  VDD VSS IIN ND FG VG N5 N4 N3 N2 N1 N0 VCP VBF VCG IP VSS input_mirror
+xbias    VDD VSS IREF VCN VCP VCG VBL VBH VBF VCPI bias_gen
+xmirror  VDD VSS IIN ND FG VG N5 N4 N3 N2 N1 N0 VCP VBF VCG IP VSS VCPI input_mirror
 xarray   VDD VSS IREF VCN ND IP N5 N4 N3 N2 N1 N0 S5 S4 S3 S2 S1 S0
 + D5 D4 D3 D2 D1 DB5 DB4 DB3 DB2 DB1 VSS VSS VSS VSS VSS VSS threshold_array
 xcomp5   VDD VSS N5 VBL VBH D5 DB5 comparator

@@ -19,7 +19,7 @@ cref     IREF VSS 1p
 vref_pin IREF VBN 0
 
 * bias lines
-xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF bias_gen
+xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF VCPI bias_gen
 
 * array with its comparison nodes, input node and bias pin held
 xarray   VDD VSS VBN VCN ND IP N5 N4 N3 N2 N1 N0 S5 S4 S3 S2 S1 S0

@@ -25,10 +25,10 @@ cin      INPUT VSS 2p
 vin_pin  IIN INPUT 0
 
 * bias lines
-xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF bias_gen
+xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF VCPI bias_gen
 
 * input loop closed at the follower gate, calibration off
-xmirror  VDD VSS IIN ND ND VG OUT5 OUT4 OUT3 OUT2 OUT1 OUT0 VCP VBF VCG IP VSS input_mirror
+xmirror  VDD VSS IIN ND ND VG OUT5 OUT4 OUT3 OUT2 OUT1 OUT0 VCP VBF VCG IP VSS VCPI input_mirror
 
 * The array sinks the standing bias of the input branch, measured at IP. Its
 * own comparison nodes are held apart from the copies.

@@ -19,7 +19,7 @@ cref     IREF VSS 1p
 vref_pin IREF VBN 0
 
 * bias lines, and the array for its reference units
-xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF bias_gen
+xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF VCPI bias_gen
 xarray   VDD VSS VBN VCN ND IP NODE NODE NODE NODE NODE NODE S5 S4 S3 S2 S1 S0
 + VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS threshold_array
 vnode    NODE 0 {vnode}

@@ -38,8 +38,8 @@ vin_pin  IIN INPUT 0
 * ---------------------------------------------------------------------------
 * Core
 * ---------------------------------------------------------------------------
-xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF bias_gen
-xmirror  VDD VSS IIN ND ND VG N5 N4 N3 N2 N1 N0 VCP VBF VCG IP CAL input_mirror
+xbias    VDD VSS VBN VCN VCP VCG VBL VBH VBF VCPI bias_gen
+xmirror  VDD VSS IIN ND ND VG N5 N4 N3 N2 N1 N0 VCP VBF VCG IP CAL VCPI input_mirror
 xarray   VDD VSS VBN VCN ND IP N5 N4 N3 N2 N1 N0 S5 S4 S3 S2 S1 S0
 + D5 D4 D3 D2 D1 DB5 DB4 DB3 DB2 DB1 INJ5 INJ4 INJ3 INJ2 INJ1 INJ0 threshold_array
 

@@ -21,7 +21,7 @@ iref     VDD IREF dc 10u
 rref     IREF VSS 50meg
 cref     IREF VSS 1p
 
-xbias    VDD VSS IREF VCN VCP VCG VBL VBH VBF bias_gen
+xbias    VDD VSS IREF VCN VCP VCG VBL VBH VBF VCPI bias_gen
 
 * ---------------------------------------------------------------------------
 * Node 0 with every weight steered in, 33 uA through its cascodes
@@ -43,7 +43,7 @@ vn1      N1 0 {vdd / 2}
 * ---------------------------------------------------------------------------
 iin      IIN VSS dc 32u
 ibias    MIP VSS dc 2u
-xmirror  VDD VSS IIN MD MD VG OUT5 OUT4 OUT3 OUT2 OUT1 OUT0 VCP VBF VCG MIP VSS input_mirror
+xmirror  VDD VSS IIN MD MD VG OUT5 OUT4 OUT3 OUT2 OUT1 OUT0 VCP VBF VCG MIP VSS VCPI input_mirror
 vo4      OUT4 0 {vdd / 2}
 vo3      OUT3 0 {vdd / 2}
 vo2      OUT2 0 {vdd / 2}

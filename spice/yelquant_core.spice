@@ -9,10 +9,10 @@
 * ---------------------------------------------------------------------------
 * Bias and input
 * ---------------------------------------------------------------------------
-xbias VDD VSS IREF VCN VCP VCG VBL VBH VBF bias_gen
+xbias VDD VSS IREF VCN VCP VCG VBL VBH VBF VCPI bias_gen
 * The follower gate (FG) is joined to the input node here, so that the loop
 * bench can open the loop at this pin.
-xmirror VDD VSS IIN ND ND VG N5 N4 N3 N2 N1 N0 VCP VBF VCG IP CAL input_mirror
+xmirror VDD VSS IIN ND ND VG N5 N4 N3 N2 N1 N0 VCP VBF VCG IP CAL VCPI input_mirror
 
 * ---------------------------------------------------------------------------
 * Threshold array

@@ -149,6 +149,18 @@ four array units,
 T {4 x 1.2/18
 lower half of
 the unit stack} 8180 572 0 0 0.2 0.2 {}
+T {input cascode line} 3300 820 0 0 0.3 0.3 {}
+T {0.5/3 lvt
+the PMOS cascode diode at half
+width and half current, so the
+input cascode sits as the copies'} 3550 932 0 0 0.2 0.2 {}
+T {10/10
+0.8 pF to VDD, so the line
+follows supply ripple} 4030 932 0 0 0.2 0.2 {}
+T {4 x 1.2/18
+four units, 1 uA} 3550 1172 0 0 0.2 0.2 {}
+T {4 x 1.2/18
+lower half of the unit stack} 3550 1272 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -700 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -300 740 0 1 {name=p1 lab=VSS}
 C {ipin.sym} -300 680 0 0 {name=p2 lab=VBN}
@@ -158,6 +170,7 @@ C {opin.sym} 9760 -340 0 0 {name=p5 lab=VCG}
 C {opin.sym} 9760 -280 0 0 {name=p6 lab=VBL}
 C {opin.sym} 9760 -160 0 0 {name=p7 lab=VBH}
 C {opin.sym} 9760 -100 0 0 {name=p8 lab=VBF}
+C {opin.sym} 9760 -40 0 0 {name=p9 lab=VCPI}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -540 0 0 {name=MPB L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -540 0 0 {name=MCAPB L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MRA L=18 W=1.2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -699,3 +712,46 @@ N 8440 500 8540 500 {lab=VSS}
 N 8440 600 8540 600 {lab=VSS}
 N 8540 500 8540 600 {lab=VSS}
 N 8540 600 8540 740 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 960 0 0 {name=MCPI L=3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3840 960 0 0 {name=MCAPPI L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 1200 0 0 {name=MRPIA L=18 W=1.2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 1300 0 0 {name=MRPIB L=18 W=1.2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3300 900 0 0 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3300 1380 0 0 {name=l76 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3480 1440 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 1060 0 1 {name=l78 sig_type=std_logic lab=VCPI}
+C {lab_wire.sym} 3380 1250 0 1 {name=l79 sig_type=std_logic lab=RPIA}
+C {lab_pin.sym} 9640 -40 0 0 {name=l80 sig_type=std_logic lab=VCPI}
+N 3300 900 3960 900 {lab=VDD}
+N 3380 930 3380 900 {lab=VDD}
+N 3380 960 3480 960 {lab=VDD}
+N 3480 960 3480 900 {lab=VDD}
+N 3860 930 3860 900 {lab=VDD}
+N 3860 960 3960 960 {lab=VDD}
+N 3860 990 3960 990 {lab=VDD}
+N 3960 990 3960 960 {lab=VDD}
+N 3960 960 3960 900 {lab=VDD}
+N 3340 960 3320 960 {lab=VCPI}
+N 3320 960 3320 1010 {lab=VCPI}
+N 3320 1010 3380 1010 {lab=VCPI}
+N 3820 960 3800 960 {lab=VCPI}
+N 3800 960 3800 1030 {lab=VCPI}
+N 3800 1030 3380 1030 {lab=VCPI}
+N 3380 990 3380 1010 {lab=VCPI}
+N 3380 1010 3380 1030 {lab=VCPI}
+N 3380 1030 3380 1060 {lab=VCPI}
+N 3380 1060 3480 1060 {lab=VCPI}
+N 3380 1060 3380 1170 {lab=VCPI}
+N 3380 1230 3380 1250 {lab=RPIA}
+N 3380 1250 3380 1270 {lab=RPIA}
+N 3340 1200 3300 1200 {lab=VBN}
+N 3340 1300 3300 1300 {lab=VBN}
+N 3300 1200 3300 1300 {lab=VBN}
+N 3300 1300 3300 1380 {lab=VBN}
+N 3380 1200 3480 1200 {lab=VSS}
+N 3380 1300 3480 1300 {lab=VSS}
+N 3480 1200 3480 1300 {lab=VSS}
+N 3480 1300 3480 1440 {lab=VSS}
+N 3380 1330 3380 1440 {lab=VSS}
+N 3380 1440 3480 1440 {lab=VSS}
+N 9640 -40 9760 -40 {lab=VCPI}

@@ -26,7 +26,9 @@ T {10 x 15/12
 T {80/0.5
 LVT cascode in weak inversion at 34 uA,
 so the copy keeps its drain-source
-voltage when cold} 180 -120 0 0 0.2 0.2 {}
+voltage when cold. Its gate line is
+apart from the copies' cascodes, so the
+pin's kick stays off the copies} 180 -120 0 0 0.2 0.2 {}
 T {10 x 15/12
 copy for node 5, same as
 the input device} 1180 -320 0 0 0.2 0.2 {}
@@ -92,6 +94,7 @@ C {ipin.sym} -1300 -100 0 0 {name=p13 lab=VBF}
 C {ipin.sym} -1300 80 0 0 {name=p14 lab=VCG}
 C {iopin.sym} 3400 250 0 0 {name=p15 lab=IP}
 C {ipin.sym} -1300 200 0 0 {name=p16 lab=CAL}
+C {ipin.sym} -1300 -140 0 0 {name=p17 lab=VCPI}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -300 0 0 {name=MF L=0.5 W=10 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -100 0 0 {name=MFS L=1 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -100 0 1 {name=l1 sig_type=std_logic lab=VSS}
@@ -178,7 +181,8 @@ N 20 -245 20 -130 {lab=NAI}
 N -20 -300 -40 -300 {lab=VG}
 N -40 -300 -40 -220 {lab=VG}
 N -20 -100 -40 -100 {lab=VCP}
-N -40 -100 -40 -180 {lab=VCP}
+N -40 -100 -40 -140 {lab=VCPI}
+N -1300 -140 -40 -140 {lab=VCPI}
 N -480 -220 -380 -220 {lab=VG}
 N -380 -220 -40 -220 {lab=VG}
 N -40 -220 960 -220 {lab=VG}
