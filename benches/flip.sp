@@ -12,9 +12,9 @@
 .options num_threads=1 klu method=gear
 .include spice/yelquant_core.spice
 
-* 50 mV at 2 MHz from 18 us in the second run only
+* 50 mV at 2 MHz in the third run only
 .param ripple=0
-vsupply  VSUP 0 sin({vdd} {ripple} 2meg 18u)
+vsupply  VSUP 0 sin({vdd} {ripple} 2meg)
 rsupply  VSUP VDD 1
 vss_tie  VSS 0 0
 
@@ -48,12 +48,18 @@ cd0      D0 VSS 2f
 * Held node and line probes
 * ---------------------------------------------------------------------------
 * Open in the first run. In the second the probes step a small current into
-* one line at a time, every 1.5 us from 4 us, sized for about 1 mV. VBN and
-* VG are stiff, so they take more.
+* one line at a time, every 1.5 us from 4 us, sized for about 1 mV. VBN is
+* stiff, so it takes more. The input loop holds VG against a current, so VG
+* is probed through a 20 nA input step, which it carries to the copies.
 .model hold sw vt={vdd / 2} vh=0 ron=1 roff=1e15
 vhold    HOLD 0 dc 0
 shold5   xcore.n5 F5 HOLD 0 hold
-vforce5  F5 0 dc 0.85
+
+* The held node rides on the trip replica, as the comparator's own trip
+* voltage does, so that supply ripple cannot toggle D5 at the held node.
+.param offset=0
+bforce5  FORCE 0 v = v(xcore.xbias.tr) + offset
+vforce5  FORCE F5 dc 0
 
 .param probe=0 step=1.5u first=4u
 .param pvbl={probe}
@@ -64,7 +70,7 @@ vforce5  F5 0 dc 0.85
 .param pvcpi={probe}
 .param pvcg={probe}
 .param pvbf={probe}
-.param pvg={200 * probe}
+.param pvg={probe}
 iprobe_vbl  0 xcore.vbl pwl(0 0 {first} 0 {first + 1n} {pvbl} {first + 1 * step} {pvbl} {first + 1 * step + 1n} 0)
 iprobe_vbh  0 xcore.vbh pwl(0 0 {first + 1 * step} 0 {first + 1 * step + 1n} {pvbh} {first + 2 * step} {pvbh} {first + 2 * step + 1n} 0)
 iprobe_vbn  0 IREF pwl(0 0 {first + 2 * step} 0 {first + 2 * step + 1n} {pvbn} {first + 3 * step} {pvbn} {first + 3 * step + 1n} 0)
@@ -73,7 +79,7 @@ iprobe_vcp  0 xcore.vcp pwl(0 0 {first + 4 * step} 0 {first + 4 * step + 1n} {pv
 iprobe_vcpi 0 xcore.vcpi pwl(0 0 {first + 5 * step} 0 {first + 5 * step + 1n} {pvcpi} {first + 6 * step} {pvcpi} {first + 6 * step + 1n} 0)
 iprobe_vcg  0 xcore.vcg pwl(0 0 {first + 6 * step} 0 {first + 6 * step + 1n} {pvcg} {first + 7 * step} {pvcg} {first + 7 * step + 1n} 0)
 iprobe_vbf  0 xcore.vbf pwl(0 0 {first + 7 * step} 0 {first + 7 * step + 1n} {pvbf} {first + 8 * step} {pvbf} {first + 8 * step + 1n} 0)
-iprobe_vg   0 xcore.vg pwl(0 0 {first + 8 * step} 0 {first + 8 * step + 1n} {pvg} {first + 9 * step} {pvg} {first + 9 * step + 1n} 0)
+iprobe_vg   IIN 0 pwl(0 0 {first + 8 * step} 0 {first + 8 * step + 1n} {pvg} {first + 9 * step} {pvg} {first + 9 * step + 1n} 0)
 
 .control
 set wr_singlescale
@@ -102,6 +108,8 @@ meas tran flip when v(d5) = $&half rise=1
 let flip_input_a = $&from + ($&flip - $&hold) * $&rate / 1u
 let flip_input_lsb = flip_input_a / 0.5u
 meas tran node_v find v(xcore.n5) at=$&flip
+meas tran replica_v find v(xcore.xbias.tr) at=$&flip
+let offset_v = node_v - replica_v
 let before = flip - 0.5u
 let trend = flip - 2.5u
 let early = flip + 0.2u
@@ -115,6 +123,15 @@ echo "flip_us = $&flip"
 echo "transition_lsb = $&flip_input_lsb"
 echo "node_trip_v = $&node_v"
 echo "hysteresis_na = $&h_na"
+
+* edges of D5 on the ramp, one if the flip is clean
+let above = v(d5) gt $&half
+let last = length(above) - 1
+let before_last = last - 1
+let later = above[1, $&last]
+let earlier = above[0, $&before_last]
+let flip_edges = mean(abs(later - earlier)) * length(later)
+echo "flip_edges = $&flip_edges"
 
 * excursion from the trend before the flip, kept by index for the second run
 let early_mv = vector(10)
@@ -151,14 +168,13 @@ end
 * ---------------------------------------------------------------------------
 * vectors of the first run are read from its plot below
 alterparam probe = 20n
-alterparam ripple = 50m
+alterparam offset = $&offset_v
 reset
 alter @iin[pwl] = [ 0 $&flip_input_a 1 $&flip_input_a ]
-alter @vforce5[dc] = $&node_v
 alter @vhold[dc] = $&supply
-let stop = 4u + 9 * 1.5u + 4.5u
+let stop = 4u + 9 * 1.5u
 save v(iref) v(xcore.vbl) v(xcore.vbh) v(xcore.vcn) v(xcore.vcp) v(xcore.vcpi)
-+ v(xcore.vcg) v(xcore.vbf) v(xcore.vg) i(vforce5)
++ v(xcore.vcg) v(xcore.vbf) v(xcore.vg) v(vsup) v(xcore.n4) v(d5) i(vforce5)
 tran 20n $&stop 0 50n
 rusage totiter traniter trantime
 let worst_na = 0
@@ -199,11 +215,33 @@ let worst_margin_na = tran1.h_na / 2 - worst_na
 echo "late_na_worst = $&worst_na"
 echo "margin_na_worst = $&worst_margin_na"
 
-* ripple on the held node's current over four cycles after the first
-meas tran ripple_top max i(vforce5) from=18.5u to=20.5u
-meas tran ripple_bottom min i(vforce5) from=18.5u to=20.5u
-let ripple_na = (ripple_top - ripple_bottom) / 2 * 1e9
+* ---------------------------------------------------------------------------
+* Trip under supply ripple
+* ---------------------------------------------------------------------------
+* The node is released and the input ramps at 10 nA/us from 150 nA under the
+* transition, with 50 mV at 2 MHz on VDD, until D5 first rises. The input
+* there, against the transition of the first run, is the current that the
+* ripple adds at the node.
+alterparam probe = 0
+alterparam ripple = 50m
+reset
+let low_a = tran1.flip_input_a - 150n
+let high_a = tran1.flip_input_a + 10n
+alter @iin[pwl] = [ 0 $&low_a 4u $&low_a 20u $&high_a ]
+alter @vhold[dc] = 0
+save v(d5)
+let half = tran1.supply / 2
+let limit = half * 1.2
+stop when v(d5) > $&limit
+tran 20n 20u 0 50n
+rusage totiter traniter trantime
+let half = tran1.supply / 2
+meas tran ripple_flip when v(d5) = $&half rise=1
+let ramped = (ripple_flip - 4u) * (ripple_flip gt 4u)
+let ripple_input_a = tran2.low_a + ramped * 10e-3
+let ripple_na = (tran1.flip_input_a - ripple_input_a) * 1e9
 let ripple_margin_na = tran1.h_na / 2 - ripple_na
+echo "ripple_flip_us = $&ripple_flip"
 echo "ripple_na = $&ripple_na"
 echo "ripple_margin_na = $&ripple_margin_na"
 .endc
