@@ -115,8 +115,10 @@ let trend = flip - 2.5u
 let early = flip + 0.2u
 let late = flip + 1.8u
 
-* h is the feedback current that the decision moves from dump to node
-meas tran source_a find @m.xcore.xcomp5.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&before
+* h is the feedback current that the decision moves from dump to node, each
+* branch read while it is steered onto the node, because its current depends
+* on where it flows
+meas tran source_a find @m.xcore.xcomp5.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&late
 meas tran sink_a find @m.xcore.xcomp5.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&before
 let h_na = (abs(source_a) + abs(sink_a)) * 1e9
 echo "flip_us = $&flip"

@@ -118,11 +118,12 @@ T {33/33 and 36/36
 2.2 pF to VDD and 2.6 pF to VSS,
 so the line follows the trip
 replica's share of 2 MHz supply
-ripple and holds the clamp charge} 8200 -380 0 0 0.2 0.2 {}
+ripple at tt (not at ss) and
+holds the clamp charge} 8200 -380 0 0 0.2 0.2 {}
 T {16/4
-2 uA tail from its own master,
-saturated with 0.22 V across
-it (ss, 1.62 V, 125 C)} 8950 -568 0 0 0.2 0.2 {}
+2 uA tail from its own master;
+0.1 V across it at ff, 1.62 V,
+125 C, under its 0.14 V vdsat} 8950 -568 0 0 0.2 0.2 {}
 T {16/2
 regular threshold, so the
 pair drains stay above the

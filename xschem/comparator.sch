@@ -27,7 +27,7 @@ DH crosses D well above the node, so one
 switch of each pair always conducts} 1000 240 0 0 0.2 0.2 {}
 T {1/1.25 LVT
 feedback sink on the high clamp line, about 6 nA at the
-trip point at tt, from N while D is low. The pair
+trip point at tt and 2 nA at ss_cold, from N while D is low. The pair
 keeps h flat against the trip voltage offset} 180 220 0 0 0.2 0.2 {}
 T {1.6/1.25 and 1/1.25 LVT
 dump, a clamp pair that holds
