@@ -9,8 +9,9 @@
 * (benches/model_states.inc), so the current that a node pushes into its
 * source is the current that it would integrate at the trip point. The
 * switches then open and a current step on each node gives the comparators'
-* decision delays. One deck serves every parameter, so that all of them see
-* one mismatch draw.
+* decision delays, and the two feedback currents of each comparator just
+* before the step give its hysteresis. One deck serves every parameter, so
+* that all of them see one mismatch draw.
 * Both runs are transient. On the extracted array every operating point and
 * every DC sweep point falls back on gmin stepping (failure records 23 and
 * 24), while a transient starts each point from the last. Gear integration,
@@ -126,10 +127,19 @@ alter @vforce1[pwl] = [ 0 $&trip1 1 $&trip1 ]
 alter @vforce0[pwl] = [ 0 $&trip0 1 $&trip0 ]
 
 * ---------------------------------------------------------------------------
-* States and delays
+* States, delays and hysteresis
 * ---------------------------------------------------------------------------
 * Each node's current into its source, and the pin currents, over the
-* states, then the decisions after the release.
+* states, then the decisions after the release. The feedback devices are
+* saved on top of every node and branch, because a bare save list would drop
+* the vectors read below.
+save all
++ @m.xcomp5.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp5.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp4.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp4.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp3.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp3.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp2.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp2.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp1.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp1.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp0.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp0.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.5u $&stop 0 2u
 let reference = i(vref_pin)
 let input = i(vin_pin)
@@ -183,6 +193,32 @@ let supply = vecmax(v(vsup))
 echo "supply = $&supply"
 echo "low_before_5 = $&before5"
 echo "low_before_0 = $&before0"
+
+* hysteresis, both feedback currents before the step
+meas tran source5 find @m.xcomp5.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
+meas tran sink5 find @m.xcomp5.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
+meas tran source4 find @m.xcomp4.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
+meas tran sink4 find @m.xcomp4.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
+meas tran source3 find @m.xcomp3.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
+meas tran sink3 find @m.xcomp3.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
+meas tran source2 find @m.xcomp2.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
+meas tran sink2 find @m.xcomp2.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
+meas tran source1 find @m.xcomp1.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
+meas tran sink1 find @m.xcomp1.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
+meas tran source0 find @m.xcomp0.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
+meas tran sink0 find @m.xcomp0.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
+let hysteresis5 = abs(source5) + abs(sink5)
+let hysteresis4 = abs(source4) + abs(sink4)
+let hysteresis3 = abs(source3) + abs(sink3)
+let hysteresis2 = abs(source2) + abs(sink2)
+let hysteresis1 = abs(source1) + abs(sink1)
+let hysteresis0 = abs(source0) + abs(sink0)
+echo "hysteresis_5 = $&hysteresis5"
+echo "hysteresis_4 = $&hysteresis4"
+echo "hysteresis_3 = $&hysteresis3"
+echo "hysteresis_2 = $&hysteresis2"
+echo "hysteresis_1 = $&hysteresis1"
+echo "hysteresis_0 = $&hysteresis0"
 rusage totiter traniter trantime
 .endc
 .end

@@ -1,5 +1,5 @@
 // ============================================================================
-// model_tb.sv    Calibration and input sweep on the real-number model
+// model_tb.sv    Calibration and input sweeps on the real-number model
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -71,6 +71,19 @@ module model_tb;
         last = code;
       end
       iin = LSB * step / 1000.0;
+    end
+
+    // falling sweep back to zero in the same steps
+    $display("down");
+    last = 6'bx;
+    for (int step = STEPS; step >= 0; step--) begin
+      iin = LSB * step / 1000.0;
+      @(posedge clk);
+      #1;
+      if (code !== last) begin
+        $display("code %0d %0d", step, code);
+        last = code;
+      end
     end
     $display("end");
     $finish;

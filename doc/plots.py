@@ -128,7 +128,7 @@ def sample_folders(spec):
 def sample_curves(folder, calibrated):
     path = folder / f"model_tb_cal{int(calibrated)}.log"
     try:
-        _, _, changes = read_sweep(path.read_text())
+        _, _, changes, _ = read_sweep(path.read_text())
         return linearity_curves(transitions_from_codes(changes))
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error.strerror}")

@@ -22,11 +22,12 @@ module yelquant_model #(parameter string PARAMETERS = "model.par") (
 
   // Currents in A at the reference current below, delays in s
   real reference;
-  real copy_gain [NODES];
-  real trip      [NODES][CODES];
-  real weight    [NODES][NODES];
-  real injection [NODES];
-  real delay     [NODES];
+  real copy_gain  [NODES];
+  real trip       [NODES][CODES];
+  real weight     [NODES][NODES];
+  real injection  [NODES];
+  real delay      [NODES];
+  real hysteresis [NODES];
   bit  loaded;
 
   function automatic void fail(input string message);
@@ -42,7 +43,7 @@ module yelquant_model #(parameter string PARAMETERS = "model.par") (
       fail($sformatf("%s names an index outside 0 to %0d", name, size - 1));
   endfunction
 
-  // Every name may appear once, so that 130 values are 130 distinct ones.
+  // Every name may appear once, so that 136 values are 136 distinct ones.
   string seen [$];
 
   function automatic void check_once(input string name);
@@ -127,20 +128,28 @@ module yelquant_model #(parameter string PARAMETERS = "model.par") (
           fail($sformatf("line %0d: bad name %s", line_number, name));
         check_index(name, k, NODES);
         delay[k] = value;
+      end else if (has_prefix(name, "hysteresis_")) begin
+        if ($sscanf(name.substr(11, name.len() - 1), "%d", k) != 1)
+          fail($sformatf("line %0d: bad name %s", line_number, name));
+        check_index(name, k, NODES);
+        hysteresis[k] = value;
       end else
         fail($sformatf("line %0d: unknown name %s", line_number, name));
       count++;
     end
     $fclose(file);
 
-    // one reference, 6 gains, 96 trips, 15 weights, 6 groups, 6 delays
-    if (count != 1 + NODES + NODES * CODES + NODES * (NODES - 1) / 2 + 2 * NODES)
-      fail($sformatf("holds %0d values, not 130 distinct ones", count));
+    // one reference, 6 gains, 96 trips, 15 weights, 6 groups, 6 delays, 6 hysteresis widths
+    if (count != 1 + NODES + NODES * CODES + NODES * (NODES - 1) / 2 + 3 * NODES)
+      fail($sformatf("holds %0d values, not 136 distinct ones", count));
     if (!(reference > 0.0))
       fail("reference is not positive");
-    for (int i = 0; i < NODES; i++)
+    for (int i = 0; i < NODES; i++) begin
       if (!(delay[i] > 0.0))
         fail($sformatf("delay_%0d is not positive", i));
+      if (!(hysteresis[i] >= 0.0))
+        fail($sformatf("hysteresis_%0d is negative", i));
+    end
     loaded = 1'b1;
   end
 
@@ -180,9 +189,13 @@ module yelquant_model #(parameter string PARAMETERS = "model.par") (
   initial d = '0;
   assign db = ~d;
 
+  // Each comparator is a Schmitt trigger about its trip. The trip read at
+  // the held trip voltage has the feedback half steered, so it lies in the
+  // middle of the hysteresis, and an unknown decision compares there.
   for (genvar k = 0; k < NODES; k++) begin : node
     real  current;
     real  threshold;
+    real  half_width;
     logic above;
 
     // copy less the weights steered in by the higher decisions
@@ -196,7 +209,12 @@ module yelquant_model #(parameter string PARAMETERS = "model.par") (
         above = 1'bx;
       end else begin
         threshold = trip[k][trim[k]] * scale;
-        above = current > threshold;
+        half_width = hysteresis[k] * scale / 2.0;
+        case (d[k])
+          1'b0:    above = current > threshold + half_width;
+          1'b1:    above = current >= threshold - half_width;
+          default: above = current > threshold;
+        endcase
       end
     end
 

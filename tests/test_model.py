@@ -15,16 +15,17 @@ sys.path.insert(0, str(ROOT))
 
 from yelquant.measure import MeasureError
 from yelquant.model import (
-    LSB, NODES, UNIT, codes_from_bits, comparator_delays, core_transitions, linearity,
-    nominal_injection, nominal_trip, nominal_weight, parameters, ramp_source, read_printed,
-    read_sweep, rms_difference, state_levels, transitions_from_codes, trim_trips,
-    window_times, write_parameters,
+    LSB, NODES, UNIT, codes_from_bits, comparator_delays, comparator_hysteresis,
+    core_transitions, linearity, nominal_injection, nominal_trip, nominal_weight, parameters,
+    ramp_source, read_printed, read_sweep, rms_difference, state_levels,
+    transitions_from_codes, trim_trips, window_times, write_parameters,
 )
 import model_states
 
-CASES   = ROOT / "tests" / "cases"
-NOMINAL = CASES / "model_nominal.par"
-IDEAL   = np.arange(1, 64) - 0.5
+CASES      = ROOT / "tests" / "cases"
+NOMINAL    = CASES / "model_nominal.par"
+IDEAL      = np.arange(1, 64) - 0.5
+HYSTERESIS = 14e-9    # A, in model_nominal.par
 
 
 # ---------------------------------------------------------------------------
@@ -72,9 +73,37 @@ def ideal_changes(steps=1000):
     return [(0, 0)] + [(int(round(point * steps)) + 1, n) for n, point in enumerate(IDEAL, 1)]
 
 
+def ideal_falling_changes(steps=1000, shift=0.0):
+    """Code changes of a sweep down from 64 LSB past transitions shift LSB
+    below the ideal ones."""
+    return [(64 * steps, 63)] + [(int(round((point + shift) * steps)) - 1, n - 1)
+                                 for n, point in reversed(list(enumerate(IDEAL, 1)))]
+
+
 def test_transitions_from_a_rising_sweep():
     points = transitions_from_codes(ideal_changes())
     assert points == pytest.approx(IDEAL, abs=1e-3)
+
+
+def test_transitions_from_a_falling_sweep():
+    points = transitions_from_codes(ideal_falling_changes(shift=-0.02), falling=True)
+    assert points == pytest.approx(IDEAL - 0.02, abs=1e-3)
+    assert linearity(points) == pytest.approx((0, 0), abs=0.01)
+
+
+def test_missing_code_on_the_way_down_shares_the_next_transition():
+    changes = [(step, code) for step, code in ideal_falling_changes() if code != 20]
+    points = transitions_from_codes(changes, falling=True)
+    assert points[19] == points[20]
+    assert linearity(points)[0] == pytest.approx(1.0, abs=0.01)
+
+
+def test_falling_sweep_that_misses_an_end_fails():
+    changes = ideal_falling_changes()
+    with pytest.raises(MeasureError, match="never crossed code 1"):
+        transitions_from_codes(changes[:-1], falling=True)
+    with pytest.raises(MeasureError, match="starts past code 63"):
+        transitions_from_codes([(64000, 62)] + changes[2:], falling=True)
 
 
 def test_missing_code_shares_the_next_transition():
@@ -91,14 +120,35 @@ def test_sweep_that_never_reaches_full_scale_fails():
         transitions_from_codes([])
 
 
+SWEEP_LOG = ("calibration_cycles 112\ntrims 8 7 9 8 8 6\ncode 0 0\ncode 251 1\n"
+             "down\ncode 64000 63\ncode 243 0\nend\n")
+
+
 def test_sweep_log_is_read_and_checked():
-    text = "calibration_cycles 112\ntrims 8 7 9 8 8 6\ncode 0 0\ncode 251 1\nend\n"
-    cycles, trims, changes = read_sweep(text)
-    assert (cycles, trims, changes) == (112, [8, 7, 9, 8, 8, 6], [(0, 0), (251, 1)])
+    cycles, trims, rising, falling = read_sweep(SWEEP_LOG)
+    assert (cycles, trims) == (112, [8, 7, 9, 8, 8, 6])
+    assert rising == [(0, 0), (251, 1)]
+    assert falling == [(64000, 63), (243, 0)]
     with pytest.raises(MeasureError):
-        read_sweep(text.replace("end\n", ""))
+        read_sweep(SWEEP_LOG.replace("end\n", ""))
     with pytest.raises(MeasureError):
-        read_sweep(text.replace("code 251 1", "code 251 x"))
+        read_sweep(SWEEP_LOG.replace("code 251 1", "code 251 x"))
+
+
+def test_sweep_log_without_the_falling_sweep_fails():
+    with pytest.raises(MeasureError, match="did not run to its end"):
+        read_sweep(SWEEP_LOG.replace("down\ncode 64000 63\ncode 243 0\n", ""))
+    with pytest.raises(MeasureError, match="turned down twice"):
+        read_sweep(SWEEP_LOG.replace("down\n", "down\ndown\n"))
+
+
+def test_falling_sweep_of_a_log_gives_its_own_transitions():
+    lines = [f"code {step} {code}" for step, code in ideal_changes()]
+    lines += ["down"] + [f"code {step} {code}" for step, code in ideal_falling_changes(shift=-0.1)]
+    text = "calibration_cycles 112\ntrims 8 8 8 8 8 8\n" + "\n".join(lines) + "\nend\n"
+    _, _, rising, falling = read_sweep(text)
+    assert transitions_from_codes(rising) == pytest.approx(IDEAL, abs=1e-3)
+    assert transitions_from_codes(falling, falling=True) == pytest.approx(IDEAL - 0.1, abs=1e-3)
 
 
 # ---------------------------------------------------------------------------
@@ -130,16 +180,22 @@ def nominal_blocks():
     return gains, trips, weights, injections
 
 
+def nominal_hysteresis():
+    return {node: 12e-9 + node * 0.5e-9 for node in range(NODES)}
+
+
 def test_parameters_recover_the_blocks():
     gains, trips, weights, injections = nominal_blocks()
     delays = {node: 30e-9 + node * 1e-9 for node in range(NODES)}
-    values = parameters(synthetic_core(gains, trips, weights, injections), delays)
+    hysteresis = nominal_hysteresis()
+    values = parameters(synthetic_core(gains, trips, weights, injections), delays, hysteresis)
     for node in range(NODES):
         assert values[f"copy_gain_{node}"] == pytest.approx(gains[node], rel=1e-9)
         for code in (0, 8, 15):
             assert values[f"trip_{node}_{code}"] == pytest.approx(trips[node][code], abs=1e-12)
         assert values[f"injection_{node}"] == pytest.approx(injections[node], rel=1e-9)
         assert values[f"delay_{node}"] == delays[node]
+        assert values[f"hysteresis_{node}"] == hysteresis[node]
     assert values["weight_5_0"] == pytest.approx(weights[(5, 0)], rel=1e-9)
     assert values["weight_1_0"] == pytest.approx(weights[(1, 0)], rel=1e-9)
 
@@ -149,7 +205,16 @@ def test_weight_on_a_node_that_a_bit_does_not_steer_fails():
     weights[(3, 4)] = UNIT
     with pytest.raises(MeasureError):
         parameters(synthetic_core(gains, trips, weights, injections),
-                   {node: 30e-9 for node in range(NODES)})
+                   {node: 30e-9 for node in range(NODES)}, nominal_hysteresis())
+
+
+@pytest.mark.parametrize("width", [0.0, -12e-9, LSB / 16, 40e-9, float("nan")])
+def test_hysteresis_outside_its_range_fails(width):
+    hysteresis = nominal_hysteresis()
+    hysteresis[2] = width
+    with pytest.raises(MeasureError, match="hysteresis of comparator 2"):
+        parameters(synthetic_core(*nominal_blocks()), {node: 30e-9 for node in range(NODES)},
+                   hysteresis)
 
 
 def test_trips_at_every_code_from_the_bit_sums():
@@ -185,7 +250,7 @@ def test_trip_far_from_its_design_value_fails():
     trips[2][8] += 2 * LSB
     with pytest.raises(MeasureError):
         parameters(synthetic_core(gains, trips, weights, injections),
-                   {node: 30e-9 for node in range(NODES)})
+                   {node: 30e-9 for node in range(NODES)}, nominal_hysteresis())
 
 
 def segment_table(levels, drift=0.0):
@@ -238,6 +303,14 @@ def test_delays_from_printed_edges():
     del printed["rise_2"]
     with pytest.raises(MeasureError):
         comparator_delays(printed)
+
+
+def test_hysteresis_from_printed_lines():
+    text = "".join(f"hysteresis_{node} = {12 + node}.5e-09\n" for node in range(NODES))
+    hysteresis = comparator_hysteresis(read_printed(text))
+    assert hysteresis == {node: pytest.approx((12.5 + node) * 1e-9) for node in range(NODES)}
+    with pytest.raises(MeasureError, match="no value for hysteresis_3"):
+        comparator_hysteresis(read_printed(text.replace("hysteresis_3", "other_3")))
 
 
 def test_printed_values_are_read_and_garbled_ones_fail():
@@ -313,10 +386,21 @@ def run_alone(folder, parameters_file, trim=8):
                           text=True)
 
 
-def alone_transitions(output):
+def alone_transitions(output, falling=False):
+    """Transitions in LSB and the codes read, in rising order, of one sweep.
+
+    The falling sweep goes on from code 63 without printing it, and each of
+    its lines gives the input at which the code first lies below the next.
+    """
+    lines = output.splitlines()
+    turn = lines.index("down")
+    lines = lines[turn + 1:] if falling else lines[:turn]
     changes = [(float(line.split()[1]), int(line.split()[2]))
-               for line in output.splitlines() if line.startswith("code ")]
-    return [current / LSB for current, code in changes[1:]], [code for _, code in changes]
+               for line in lines if line.startswith("code ")]
+    if falling:
+        changes = changes[::-1] + [(None, 63)]
+        return [current / LSB for current, _ in changes[:-1]], [code for _, code in changes]
+    return [current / LSB for current, _ in changes[1:]], [code for _, code in changes]
 
 
 def test_nominal_model_converts_at_the_design_thresholds(tmp_path):
@@ -324,14 +408,32 @@ def test_nominal_model_converts_at_the_design_thresholds(tmp_path):
     assert result.returncode == 0, result.stdout
     points, codes = alone_transitions(result.stdout)
     assert codes == list(range(64))
-    assert points == pytest.approx(IDEAL, abs=0.011)
+    assert points == pytest.approx(IDEAL + HYSTERESIS / 2 / LSB, abs=0.011)
+    points, codes = alone_transitions(result.stdout, falling=True)
+    assert codes == list(range(64))
+    assert points == pytest.approx(IDEAL - HYSTERESIS / 2 / LSB, abs=0.011)
 
 
 def test_higher_trim_raises_every_threshold(tmp_path):
     result = run_alone(tmp_path, NOMINAL, trim=15)
     points, _ = alone_transitions(result.stdout)
-    assert points[0] == pytest.approx(0.5 + 7 / 16, abs=0.011)
-    assert points[31] == pytest.approx(31.5 + 7 / 16, abs=0.011)
+    shift = 7 / 16 + HYSTERESIS / 2 / LSB
+    assert points[0] == pytest.approx(0.5 + shift, abs=0.011)
+    assert points[31] == pytest.approx(31.5 + shift, abs=0.011)
+
+
+def test_wide_hysteresis_puts_the_falling_transitions_h_lower(tmp_path):
+    width = 0.25 * LSB
+    wide = tmp_path / "wide.par"
+    wide.write_text(NOMINAL.read_text().replace(f"{HYSTERESIS:g}", f"{width:g}"))
+    result = run_alone(tmp_path, wide)
+    assert result.returncode == 0, result.stdout
+    rising, codes = alone_transitions(result.stdout)
+    falling, _ = alone_transitions(result.stdout, falling=True)
+    assert codes == list(range(64))
+    assert rising == pytest.approx(IDEAL + 0.125, abs=0.011)
+    assert falling == pytest.approx(IDEAL - 0.125, abs=0.011)
+    assert np.asarray(rising) - np.asarray(falling) == pytest.approx(0.25, abs=0.021)
 
 
 def test_injection_feeds_the_input_with_iin_isolated(tmp_path):
@@ -357,12 +459,21 @@ def test_model_rejects_an_incomplete_or_garbled_file(tmp_path):
     garbled.write_text(text.replace("delay_3 ", "delay_x "))
     result = run_alone(tmp_path, garbled)
     assert "FATAL" in result.stdout + result.stderr
+    without = tmp_path / "without.par"
+    without.write_text(text.replace("hysteresis_2", "# hysteresis_2"))
+    result = run_alone(tmp_path, without)
+    assert "not 136 distinct ones" in result.stdout + result.stderr
+    negative = tmp_path / "negative.par"
+    negative.write_text(text.replace("hysteresis_2    1.4e-08", "hysteresis_2    -1.4e-08"))
+    result = run_alone(tmp_path, negative)
+    assert "hysteresis_2 is negative" in result.stdout + result.stderr
 
 
 def test_written_parameters_are_read_back_by_the_model(tmp_path):
     gains, trips, weights, injections = nominal_blocks()
+    hysteresis = nominal_hysteresis()
     values = parameters(synthetic_core(gains, trips, weights, injections),
-                        {node: 30e-9 for node in range(NODES)})
+                        {node: 30e-9 for node in range(NODES)}, hysteresis)
     written = tmp_path / "written.par"
     write_parameters(written, values)
     result = run_alone(tmp_path, written)
@@ -370,4 +481,8 @@ def test_written_parameters_are_read_back_by_the_model(tmp_path):
     assert codes == list(range(64))
     # the model scales every current to its 10 uA reference
     scale = 10e-6 / values["reference"]
-    assert points[31] == pytest.approx(scale * trips[5][8] / gains[5] / LSB, abs=0.011)
+    rise = scale * (trips[5][8] + hysteresis[5] / 2) / gains[5] / LSB
+    assert points[31] == pytest.approx(rise, abs=0.011)
+    points, _ = alone_transitions(result.stdout, falling=True)
+    fall = scale * (trips[5][8] - hysteresis[5] / 2) / gains[5] / LSB
+    assert points[31] == pytest.approx(fall, abs=0.011)

@@ -40,6 +40,7 @@ GROUP_SPREAD     = 0.2            # of a group's nominal current
 TRIP_SPREAD      = 1.0            # LSB from a trip's nominal value
 DRIFT            = 2e-9           # A, change over the last two windows of a state
 DELAY_RANGE      = (1e-9, 1e-6)   # s
+HYSTERESIS_LIMIT = LSB / 16       # A, the step of the trim
 
 RTL = ["rtl/yelquant_register.sv", "rtl/yelquant_calibration.sv", "rtl/yelquant_logic.sv",
        "model/yelquant_model.sv", "benches/model_tb.sv"]
@@ -136,8 +137,8 @@ def trim_trips(measured):
             for code in range(CODES)}
 
 
-def parameters(levels, delays):
-    """Model parameters from the state levels and the comparator delays.
+def parameters(levels, delays, hysteresis):
+    """Model parameters from the state levels, the comparator delays and hysteresis.
 
     Each node column is the current that the node pushes into its holding
     source at the comparator's trip voltage. With the input IIN measured at
@@ -200,6 +201,14 @@ def parameters(levels, delays):
             raise MeasureError(f"delay of comparator {node} is {delay:.4g} s, outside "
                                f"{DELAY_RANGE[0]:g} to {DELAY_RANGE[1]:g} s")
         values[f"delay_{node}"] = delay
+
+    # hysteresis at each node
+    for node in range(NODES):
+        width = hysteresis[node]
+        if not 0 < width < HYSTERESIS_LIMIT:
+            raise MeasureError(f"hysteresis of comparator {node} is {width:.4g} A, outside "
+                               f"0 to {HYSTERESIS_LIMIT:g} A")
+        values[f"hysteresis_{node}"] = width
     return values
 
 
@@ -217,6 +226,11 @@ def comparator_delays(printed, step_up=0.0, step_down=0.0, edge=model_states.EDG
                                f"(rise {rise:.3g} s, fall {fall:.3g} s)")
         delays[node] = (rise + fall) / 2
     return delays
+
+
+def comparator_hysteresis(printed):
+    """Hysteresis of each comparator, the sum of its two feedback currents."""
+    return {node: _printed(printed, f"hysteresis_{node}") for node in range(NODES)}
 
 
 def _printed(printed, name):
@@ -257,6 +271,8 @@ def write_parameters(path, values):
         lines.append(f"{'injection_' + str(group):<16}{values[f'injection_{group}']:.9g}")
     for node in range(NODES - 1, -1, -1):
         lines.append(f"{'delay_' + str(node):<16}{values[f'delay_{node}']:.9g}")
+    for node in range(NODES - 1, -1, -1):
+        lines.append(f"{'hysteresis_' + str(node):<16}{values[f'hysteresis_{node}']:.9g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -264,24 +280,31 @@ def write_parameters(path, values):
 # Linearity
 # ---------------------------------------------------------------------------
 
-def transitions_from_codes(changes, steps=SWEEP_STEPS):
-    """Transition points T1 to T63, in LSB, from a rising sweep.
+def transitions_from_codes(changes, steps=SWEEP_STEPS, falling=False):
+    """Transition points T1 to T63, in LSB, from a rising or a falling sweep.
 
-    changes lists (step, code) each time the code read changed. Tn is the
-    middle of the first step at which the code reaches n or more, so a
-    missing code shares its transition with the next one.
+    changes lists (step, code) each time the code read changed, in the
+    order of the sweep. On the way up Tn is the middle of the first step at
+    which the code reaches n or more, and on the way down the middle of the
+    last step before it drops below n. A missing code shares its transition
+    with the next one.
     """
     if not changes:
         raise MeasureError("the sweep read no codes")
+    start = changes[0][0]
+    direction = "falling" if falling else "rising"
     points = []
     for n in range(1, TRANSITIONS + 1):
-        reached = [step for step, code in changes if code >= n]
+        if falling:
+            reached = [step for step, code in changes if code < n]
+        else:
+            reached = [step for step, code in changes if code >= n]
         if not reached:
-            raise MeasureError(f"the sweep never reached code {n}")
-        first = min(reached)
-        if first == 0:
-            raise MeasureError(f"code {n} is read at the start of the sweep")
-        points.append((first - 0.5) / steps)
+            raise MeasureError(f"the {direction} sweep never crossed code {n}")
+        first = max(reached) if falling else min(reached)
+        if first == start:
+            raise MeasureError(f"the {direction} sweep starts past code {n}")
+        points.append((first + 0.5 if falling else first - 0.5) / steps)
     return np.asarray(points)
 
 
@@ -313,14 +336,21 @@ def rms_difference(first, second):
 
 
 def read_sweep(text):
-    """Calibration cycles, trims and code changes printed by benches/model_tb.sv."""
+    """Calibration cycles, trims and the code changes of the rising and the
+    falling sweep printed by benches/model_tb.sv."""
     cycles = None
     trims = None
-    changes = []
+    rising = []
+    falling = None
     finished = False
     for line in text.splitlines():
         fields = line.split()
         if not fields:
+            continue
+        if fields == ["down"]:
+            if falling is not None:
+                raise MeasureError("the model sweep turned down twice")
+            falling = []
             continue
         try:
             if fields[0] == "calibration_cycles" and len(fields) == 2:
@@ -328,14 +358,15 @@ def read_sweep(text):
             elif fields[0] == "trims" and len(fields) == 7:
                 trims = [int(field) for field in fields[1:]]
             elif fields[0] == "code" and len(fields) == 3:
-                changes.append((int(fields[1]), int(fields[2])))
+                change = (int(fields[1]), int(fields[2]))
+                (rising if falling is None else falling).append(change)
             elif fields[0] == "end" and len(fields) == 1:
                 finished = True
         except ValueError:
             raise MeasureError(f"model sweep line '{line}' is garbled") from None
-    if cycles is None or trims is None or not finished:
+    if cycles is None or trims is None or falling is None or not finished:
         raise MeasureError("the model sweep did not run to its end")
-    return cycles, trims, changes
+    return cycles, trims, rising, falling
 
 
 # ---------------------------------------------------------------------------
@@ -451,7 +482,7 @@ def block_parameters(folder):
     trip_voltages = [_printed(printed, f"trip_voltage_{node}") for node in range(NODES)]
     levels = state_levels(read_table(folder / "model_states.dat"))
     delays = comparator_delays(printed)
-    return parameters(levels, delays), trip_voltages
+    return parameters(levels, delays, comparator_hysteresis(printed)), trip_voltages
 
 
 def run_model(folder, calibrate, reference):
@@ -478,8 +509,10 @@ def run_model(folder, calibrate, reference):
 
 
 def model_transitions(folder, calibrate, reference):
-    cycles, trims, changes = run_model(folder, calibrate, reference)
-    return cycles, trims, transitions_from_codes(changes)
+    """Calibration cycles, trims and the rising and falling transition points."""
+    cycles, trims, rising, falling = run_model(folder, calibrate, reference)
+    return (cycles, trims, transitions_from_codes(rising),
+            transitions_from_codes(falling, falling=True))
 
 
 # ---------------------------------------------------------------------------
@@ -497,13 +530,19 @@ def model_bench(folder):
     values, trip_voltages = block_parameters(folder)
     write_parameters(folder / "model.par", values)
     figures = []
-    _, _, raw = model_transitions(folder, False, values["reference"])
-    cycles, trims, calibrated = model_transitions(folder, True, values["reference"])
-    dnl, inl = linearity(calibrated)
-    dnl_raw, inl_raw = linearity(raw)
-    figures += [("dnl_lsb", dnl), ("inl_lsb", inl),
-                ("dnl_uncalibrated_lsb", dnl_raw), ("inl_uncalibrated_lsb", inl_raw),
-                ("calibration_cycles", cycles)]
+    _, _, *raw = model_transitions(folder, False, values["reference"])
+    cycles, trims, *calibrated = model_transitions(folder, True, values["reference"])
+
+    # each figure the worse of the two directions, then each on its own
+    for label, points in (("", calibrated), ("_uncalibrated", raw)):
+        (dnl_rising, inl_rising), (dnl_falling, inl_falling) = map(linearity, points)
+        figures += [(f"dnl{label}_lsb", max(dnl_rising, dnl_falling)),
+                    (f"inl{label}_lsb", max(inl_rising, inl_falling)),
+                    (f"dnl{label}_rising_lsb", dnl_rising),
+                    (f"dnl{label}_falling_lsb", dnl_falling),
+                    (f"inl{label}_rising_lsb", inl_rising),
+                    (f"inl{label}_falling_lsb", inl_falling)]
+    figures += [("calibration_cycles", cycles)]
     figures += [(f"trim{node}_code", code) for node, code in zip(range(NODES - 1, -1, -1), trims)]
     figures += [(f"copy{node}_gain_error_pct", 100 * (values[f"copy_gain_{node}"] - 1))
                 for node in range(NODES)]
@@ -515,6 +554,8 @@ def model_bench(folder):
         figures += [(f"trim{node}_step_lsb", float(np.mean(steps))),
                     (f"trim{node}_largest_step_lsb", float(np.max(steps)))]
     figures += [(f"delay{node}_ns", 1e9 * values[f"delay_{node}"]) for node in range(NODES)]
+    figures += [(f"hysteresis{node}_na", 1e9 * values[f"hysteresis_{node}"])
+                for node in range(NODES)]
     figures += [(f"trip_voltage{node}_v", voltage) for node, voltage in enumerate(trip_voltages)]
     return figures
 
@@ -522,7 +563,7 @@ def model_bench(folder):
 def agreement_bench(folder):
     values, _ = block_parameters(folder)
     write_parameters(folder / "model.par", values)
-    _, _, model_points = model_transitions(folder, False, values["reference"])
+    _, _, model_points, _ = model_transitions(folder, False, values["reference"])
     (folder / "agreement_ramp.inc").write_text(ramp_source(model_points) + "\n")
     run_deck(folder, BENCHES / "agreement.sp", "agreement")
     table = read_table(folder / "agreement.dat", ["time", "supply", "input"]

@@ -1,5 +1,5 @@
 // ============================================================================
-// model_alone_tb.sv    Model with fixed trims, input swept
+// model_alone_tb.sv    Model with fixed trims, input swept up and down
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -40,6 +40,16 @@ module model_alone_tb;
         $display("code %.9e %0d", iin, d);
       if (d !== ~db)
         $fatal(1, "DB is not the complement of D at %g A", iin);
+      last = d;
+    end
+
+    // falling sweep back to zero
+    $display("down");
+    for (int step = STEPS - 1; step >= 0; step--) begin
+      iin = 32e-6 * step / STEPS;
+      #(SETTLE_NS);
+      if (d !== last)
+        $display("code %.9e %0d", iin, d);
       last = d;
     end
 

@@ -6,11 +6,12 @@
 // in A at the reference current, delays in s.
 
   real reference;
-  real copy_gain [NODES];
-  real trip      [NODES][CODES];
-  real weight    [NODES][NODES];
-  real injection [NODES];
-  real delay     [NODES];
+  real copy_gain  [NODES];
+  real trip       [NODES][CODES];
+  real weight     [NODES][NODES];
+  real injection  [NODES];
+  real delay      [NODES];
+  real hysteresis [NODES];
 
   // Names are split by hand, because $sscanf reads "3_12" as one number.
   function automatic int field(input string name, input int position);
@@ -72,13 +73,15 @@
         injection[field(name, 1)] = value;
       else if (name.substr(0, 5) == "delay_")
         delay[field(name, 1)] = value;
+      else if (name.substr(0, 10) == "hysteresis_")
+        hysteresis[field(name, 1)] = value;
       else
         $fatal(1, "%m: %s: unknown name %s", PARAMETERS, name);
       count++;
     end
     $fclose(file);
 
-    if (count != 1 + NODES + NODES * CODES + NODES * (NODES - 1) / 2 + 2 * NODES)
+    if (count != 1 + NODES + NODES * CODES + NODES * (NODES - 1) / 2 + 3 * NODES)
       $fatal(1, "%m: %s holds %0d values", PARAMETERS, count);
     if (!(reference > 0.0))
       $fatal(1, "%m: %s: reference is not positive", PARAMETERS);
