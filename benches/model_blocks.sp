@@ -9,9 +9,9 @@
 * (benches/model_states.inc), so the current that a node pushes into its
 * source is the current that it would integrate at the trip point. The
 * switches then open and a current step on each node gives the comparators'
-* decision delays, and the two feedback currents of each comparator just
-* before the step give its hysteresis. One deck serves every parameter, so
-* that all of them see one mismatch draw.
+* decision delays. The ramp also gives each comparator's hysteresis, the
+* sum of its two feedback currents as each is steered onto the node. One
+* deck serves every parameter, so that all of them see one mismatch draw.
 * Both runs are transient. On the extracted array every operating point and
 * every DC sweep point falls back on gmin stepping (failure records 23 and
 * 24), while a transient starts each point from the last. Gear integration,
@@ -102,8 +102,17 @@ set wr_singlescale
 set wr_vecnames
 
 * ---------------------------------------------------------------------------
-* Trip voltage of each comparator
+* Trip voltage and hysteresis of each comparator
 * ---------------------------------------------------------------------------
+* The feedback devices are saved on top of every node and branch, because a
+* bare save list would drop the vectors that both runs read.
+save all
++ @m.xcomp5.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp5.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp4.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp4.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp3.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp3.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp2.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp2.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp1.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp1.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcomp0.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp0.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.2u 42u 0 1u
 let half = vecmax(v(vsup)) / 2
 meas tran trip5 find v(n5) when v(c5) = $&half rise=1
@@ -118,6 +127,49 @@ echo "trip_voltage_3 = $&trip3"
 echo "trip_voltage_2 = $&trip2"
 echo "trip_voltage_1 = $&trip1"
 echo "trip_voltage_0 = $&trip0"
+
+* Hysteresis, read on the ramp within about 1 mV of the trip: the sink
+* current while D is still under 10 % of the supply, the source current once
+* D is over 90 %, so that each is switched onto the node. Read at a single
+* time with the node held, one of them would sit on the dump node instead.
+let low = vecmax(v(vsup)) / 10
+let high = vecmax(v(vsup)) * 0.9
+meas tran low5 when v(c5) = $&low rise=1
+meas tran low4 when v(c4) = $&low rise=1
+meas tran low3 when v(c3) = $&low rise=1
+meas tran low2 when v(c2) = $&low rise=1
+meas tran low1 when v(c1) = $&low rise=1
+meas tran low0 when v(c0) = $&low rise=1
+meas tran high5 when v(c5) = $&high rise=1
+meas tran high4 when v(c4) = $&high rise=1
+meas tran high3 when v(c3) = $&high rise=1
+meas tran high2 when v(c2) = $&high rise=1
+meas tran high1 when v(c1) = $&high rise=1
+meas tran high0 when v(c0) = $&high rise=1
+meas tran sink5 find @m.xcomp5.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&low5
+meas tran source5 find @m.xcomp5.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&high5
+meas tran sink4 find @m.xcomp4.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&low4
+meas tran source4 find @m.xcomp4.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&high4
+meas tran sink3 find @m.xcomp3.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&low3
+meas tran source3 find @m.xcomp3.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&high3
+meas tran sink2 find @m.xcomp2.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&low2
+meas tran source2 find @m.xcomp2.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&high2
+meas tran sink1 find @m.xcomp1.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&low1
+meas tran source1 find @m.xcomp1.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&high1
+meas tran sink0 find @m.xcomp0.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&low0
+meas tran source0 find @m.xcomp0.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&high0
+let hysteresis5 = abs(sink5) + abs(source5)
+let hysteresis4 = abs(sink4) + abs(source4)
+let hysteresis3 = abs(sink3) + abs(source3)
+let hysteresis2 = abs(sink2) + abs(source2)
+let hysteresis1 = abs(sink1) + abs(source1)
+let hysteresis0 = abs(sink0) + abs(source0)
+echo "hysteresis_5 = $&hysteresis5"
+echo "hysteresis_4 = $&hysteresis4"
+echo "hysteresis_3 = $&hysteresis3"
+echo "hysteresis_2 = $&hysteresis2"
+echo "hysteresis_1 = $&hysteresis1"
+echo "hysteresis_0 = $&hysteresis0"
 rusage totiter traniter trantime
 alter @vforce5[pwl] = [ 0 $&trip5 1 $&trip5 ]
 alter @vforce4[pwl] = [ 0 $&trip4 1 $&trip4 ]
@@ -127,19 +179,10 @@ alter @vforce1[pwl] = [ 0 $&trip1 1 $&trip1 ]
 alter @vforce0[pwl] = [ 0 $&trip0 1 $&trip0 ]
 
 * ---------------------------------------------------------------------------
-* States, delays and hysteresis
+* States and delays
 * ---------------------------------------------------------------------------
 * Each node's current into its source, and the pin currents, over the
-* states, then the decisions after the release. The feedback devices are
-* saved on top of every node and branch, because a bare save list would drop
-* the vectors read below.
-save all
-+ @m.xcomp5.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp5.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xcomp4.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp4.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xcomp3.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp3.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xcomp2.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp2.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xcomp1.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp1.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xcomp0.xmfl.msky130_fd_pr__nfet_01v8[id] @m.xcomp0.xmfh.msky130_fd_pr__pfet_01v8_lvt[id]
+* states, then the decisions after the release.
 tran 0.5u $&stop 0 2u
 let reference = i(vref_pin)
 let input = i(vin_pin)
@@ -193,32 +236,6 @@ let supply = vecmax(v(vsup))
 echo "supply = $&supply"
 echo "low_before_5 = $&before5"
 echo "low_before_0 = $&before0"
-
-* hysteresis, both feedback currents before the step
-meas tran source5 find @m.xcomp5.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
-meas tran sink5 find @m.xcomp5.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
-meas tran source4 find @m.xcomp4.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
-meas tran sink4 find @m.xcomp4.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
-meas tran source3 find @m.xcomp3.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
-meas tran sink3 find @m.xcomp3.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
-meas tran source2 find @m.xcomp2.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
-meas tran sink2 find @m.xcomp2.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
-meas tran source1 find @m.xcomp1.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
-meas tran sink1 find @m.xcomp1.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
-meas tran source0 find @m.xcomp0.xmfl.msky130_fd_pr__nfet_01v8[id] at=$&quiet
-meas tran sink0 find @m.xcomp0.xmfh.msky130_fd_pr__pfet_01v8_lvt[id] at=$&quiet
-let hysteresis5 = abs(source5) + abs(sink5)
-let hysteresis4 = abs(source4) + abs(sink4)
-let hysteresis3 = abs(source3) + abs(sink3)
-let hysteresis2 = abs(source2) + abs(sink2)
-let hysteresis1 = abs(source1) + abs(sink1)
-let hysteresis0 = abs(source0) + abs(sink0)
-echo "hysteresis_5 = $&hysteresis5"
-echo "hysteresis_4 = $&hysteresis4"
-echo "hysteresis_3 = $&hysteresis3"
-echo "hysteresis_2 = $&hysteresis2"
-echo "hysteresis_1 = $&hysteresis1"
-echo "hysteresis_0 = $&hysteresis0"
 rusage totiter traniter trantime
 .endc
 .end
