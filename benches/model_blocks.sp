@@ -97,6 +97,17 @@ vforce0  F0 0 pwl(0 {vlow} 2u {vlow} {2u + ramp} {vhigh})
 
 .include model_states.inc
 
+* Each decision is held low through a switch while its node is held, so that
+* its feedback is steered one way at the trip voltage, the sink onto the node.
+* Each node's current is then the one that brings its comparator up.
+vdlow    DLOW 0 pwl(0 0 1 0)
+sdlow5   C5 0 DLOW 0 hold
+sdlow4   C4 0 DLOW 0 hold
+sdlow3   C3 0 DLOW 0 hold
+sdlow2   C2 0 DLOW 0 hold
+sdlow1   C1 0 DLOW 0 hold
+sdlow0   C0 0 DLOW 0 hold
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -177,6 +188,9 @@ alter @vforce3[pwl] = [ 0 $&trip3 1 $&trip3 ]
 alter @vforce2[pwl] = [ 0 $&trip2 1 $&trip2 ]
 alter @vforce1[pwl] = [ 0 $&trip1 1 $&trip1 ]
 alter @vforce0[pwl] = [ 0 $&trip0 1 $&trip0 ]
+let supply = vecmax(v(vsup))
+let opened = release + 20n
+alter @vdlow[pwl] = [ 0 $&supply $&release $&supply $&opened 0 ]
 
 * ---------------------------------------------------------------------------
 * States and delays

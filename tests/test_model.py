@@ -156,7 +156,11 @@ def test_falling_sweep_of_a_log_gives_its_own_transitions():
 # ---------------------------------------------------------------------------
 
 def synthetic_core(gains, trips, weights, injections, reference=9.98e-6):
-    """Node currents that the forced-node bench would read in each state."""
+    """Node currents that the forced-node bench would read in each state.
+
+    The bench holds every decision low, so each trip given here is a rising
+    trip, half the hysteresis above the model's.
+    """
     levels = {}
     leak = 10e-9
     for name, current, code, bit, cal, group in model_states.states():
@@ -192,7 +196,8 @@ def test_parameters_recover_the_blocks():
     for node in range(NODES):
         assert values[f"copy_gain_{node}"] == pytest.approx(gains[node], rel=1e-9)
         for code in (0, 8, 15):
-            assert values[f"trip_{node}_{code}"] == pytest.approx(trips[node][code], abs=1e-12)
+            assert values[f"trip_{node}_{code}"] == pytest.approx(
+                trips[node][code] - hysteresis[node] / 2, abs=1e-12)
         assert values[f"injection_{node}"] == pytest.approx(injections[node], rel=1e-9)
         assert values[f"delay_{node}"] == delays[node]
         assert values[f"hysteresis_{node}"] == hysteresis[node]
@@ -481,8 +486,8 @@ def test_written_parameters_are_read_back_by_the_model(tmp_path):
     assert codes == list(range(64))
     # the model scales every current to its 10 uA reference
     scale = 10e-6 / values["reference"]
-    rise = scale * (trips[5][8] + hysteresis[5] / 2) / gains[5] / LSB
+    rise = scale * trips[5][8] / gains[5] / LSB
     assert points[31] == pytest.approx(rise, abs=0.011)
     points, _ = alone_transitions(result.stdout, falling=True)
-    fall = scale * (trips[5][8] - hysteresis[5] / 2) / gains[5] / LSB
+    fall = scale * (trips[5][8] - hysteresis[5]) / gains[5] / LSB
     assert points[31] == pytest.approx(fall, abs=0.011)

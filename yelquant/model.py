@@ -162,14 +162,24 @@ def parameters(levels, delays, hysteresis):
         values[f"copy_gain_{node}"] = check_near(f"copy gain {node}", gains[node], 1.0,
                                                  GAIN_SPREAD)
 
-    # trips against trim code, each code the sum of its bits
+    # hysteresis at each node
+    for node in range(NODES):
+        width = hysteresis[node]
+        if not 0 < width < HYSTERESIS_LIMIT:
+            raise MeasureError(f"hysteresis of comparator {node} is {width:.4g} A, outside "
+                               f"0 to {HYSTERESIS_LIMIT:g} A")
+        values[f"hysteresis_{node}"] = width
+
+    # trips against trim code, each code the sum of its bits. The deck holds
+    # each decision low, so a level is the rising trip, and the model's trip
+    # is the middle of its hysteresis.
     for node in range(NODES):
         measured = {code: gains[node] * levels[name]["input"] - levels[name][f"node{node}"]
                     for code, name in trim_states().items()}
         for code, trip in trim_trips(measured).items():
             values[f"trip_{node}_{code}"] = check_near(
-                f"trip {node} at code {code}", trip, nominal_trip(node, code),
-                TRIP_SPREAD * LSB)
+                f"trip {node} at code {code}", trip - hysteresis[node] / 2,
+                nominal_trip(node, code), TRIP_SPREAD * LSB)
 
     # steered weights
     for bit in range(1, NODES):
@@ -202,13 +212,6 @@ def parameters(levels, delays, hysteresis):
                                f"{DELAY_RANGE[0]:g} to {DELAY_RANGE[1]:g} s")
         values[f"delay_{node}"] = delay
 
-    # hysteresis at each node
-    for node in range(NODES):
-        width = hysteresis[node]
-        if not 0 < width < HYSTERESIS_LIMIT:
-            raise MeasureError(f"hysteresis of comparator {node} is {width:.4g} A, outside "
-                               f"0 to {HYSTERESIS_LIMIT:g} A")
-        values[f"hysteresis_{node}"] = width
     return values
 
 
