@@ -592,3 +592,106 @@ out of the converter, and no converter testbench has run it.
        to 5 uA a comparator while its node hovers at the trip, which 4.1 uA
        meets; the current with the nodes on their clamps is not yet set
        against the 10 uA budget
+
+8. Review of the second cuts
+----------------------------
+
+The second cuts of the clamp line followers (VBH tail from a master of its
+own, a loop testbench) and of the regenerating comparator (both feedback
+currents always flowing, steered by D and a local complement into the node
+or a dump) were read by one reviewer who had not worked on them, with the
+specification and the plan. The reviewer ran the ``hysteresis``, ``lines``
+and ``followers`` testbenches at tt, ss_cold, ss_hot and ff_hot, 8 mismatch
+samples of ``hysteresis_mc`` at ss_cold and ff_hot, and short decks of its own
+on one core, kept out of the project, on the schematic netlists: six
+comparators on one bias generator, node 5 driven by an ideal current and D5
+steering 4 uA at each lower node in place of the array. The reviewer did not
+run the converter testbenches. Both cuts then went into the converter with
+the input cascode's own gate line (VCPI), and the ``flip`` testbench was
+added, which the table names where it covers a finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 52
+
+   * - Ref
+     - Failing case
+     - Severity
+     - State
+   * - M1
+     - The shared clamp lines feed each decision back against itself. When
+       bit 5 decides, the lower nodes swing between their clamps and pull VBL
+       and VBH about 25 nA against it at the peak and 8 nA after 0.3 us at
+       tt, over h of 12.85 nA. With the input held 0.24 nA past the rising
+       trip, D5 made 49 edges, the last 1.85 us after the step; at ss_cold 15
+       edges, the last at 2.01 us, and D5 at 0.89 V at 1.8 us.
+     - high
+     - open. On the converter (``flip`` at tt, extracted array) D5 makes one
+       edge on a 20 nA/us ramp, and 1.8 us after the flip every line moves
+       node 5 by 2.8 nA or less, within h/2. At 0.2 us, though, VCN moves it
+       by 86 nA and VG by 38 nA against the decision, far over h, so the
+       kick from the array's own lines is larger than the reviewer's. A
+       Schmitt second inverter, tried on the reviewer's deck at tt, ended the
+       chatter only with h of 25 to 31 nA, which leaves no room for mismatch
+       under 1/16 LSB, and is not taken (failure record 36). The near
+       testbench does not yet hold inputs within a few nA of the transitions
+       that it finds (G3)
+   * - M2
+     - A decision can rest between the rails with no disturbance. The sink
+       is released only when DH falls, and DH trips at 50 to 61 % of VDD, so
+       the static fold has a stable state in 0.16 to 1.2 nA of input just
+       under the rising trip; at ff_hot such inputs left D at 0.25 to 0.94 V
+       for 24 us. ``hysteresis_resting`` steps 2 nA past each trip and cannot
+       reach that window.
+     - high
+     - open. The steering must change the feedback over the whole range of D
+       from 20 to 80 % of VDD, or the output stage must snap on its own; the
+       Schmitt stage of M1 removes the rest but overshoots the hysteresis
+       budget. No row holds the static rest yet
+   * - M3
+     - With 50 mV at 2 MHz on VDD the comparator toggles at the ripple rate:
+       about 7.4 nA at tt against h/2 of 6.4 nA, 4.5 against 4.9 nA at
+       ss_cold. The line capacitors share the ripple as the trip replica does
+       at tt only.
+     - high
+     - open, and a stop for review. On the converter (``flip`` at tt) D5 rises
+       94.5 nA under its transition under the same ripple, against h/2 of
+       5.5 nA, so regeneration cannot hold it with h under 1/16 LSB. The plan
+       then asks for a correction in the register, which changes the
+       architecture and waits for its own review. Row flip_ripple_at_trip
+   * - M4
+     - The lines rows hold a 0.24 pC stress kick in mV 1.8 us after it, with
+       its charge taken from tt, not the kick of the real nodes in nA.
+     - medium
+     - built in part: ``flip`` kicks the lines with the real nodes at each
+       corner and prints every line's excursion at 0.2 and 1.8 us after the
+       flip in mV and as current at node 5, from sensitivities taken in the
+       same run; rows flip_*_settled hold each line at 1.8 us. Nothing holds
+       the kick at the next ripple stage
+   * - M5
+     - The VBH follower's tail MHT leaves saturation at ff, 1.62 V, 125 C
+       (0.097 V across it against 0.136 V), and at ss_cold the followers sit
+       5.1 and 5.7 mV off their references.
+     - medium
+     - open; the note beside MHT now names that corner, and the pair is not
+       yet changed
+   * - M6
+     - ``hysteresis`` holds the other comparators with fixed currents, the
+       mismatch rows skip ss_cold where h is smallest, and no row holds the
+       followers' unity-gain frequency.
+     - medium
+     - open; ``flip`` runs the regenerating comparators in the converter at
+       every corner
+   * - M7
+     - h lies above the band and under 31.25 nA at every corner, 8.5 to
+       22.9 nA over 8 samples at ss_cold and ff_hot; the followers have 84 to
+       91 degrees of phase margin; the lines settle within 1 mV 36 to 45 us
+       after power-up.
+     - note
+     - holds
+   * - M8
+     - Three size notes did not hold at every corner: the sink current
+       (2 nA at ss_cold), the VBH tail, and the line capacitors' share of
+       the ripple.
+     - low
+     - built: the notes now name the corners where they fail

@@ -781,5 +781,44 @@ and each switching branch kicked VBL by up to 7.3 mV. A second cut keeps
 both currents flowing and steers them by D and its local complement, on the
 followers' lines: h of 9.8 to 16.2 nA over the corners above a band of 0.7
 to 1.9 nA, 9.5 to 22.6 nA over 40 samples at tt and ff_hot, and 0.46 mV of
-kick on VBL. Its trip centre moved up by 3 to 9 nA, and it has had no review
-yet.
+kick on VBL. Its trip centre moved up by 3 to 9 nA. Its review is section 8 of the
+design review, and record 36 follows from it.
+
+36. Second cuts: chatter, a resting decision and supply ripple
+--------------------------------------------------------------
+
+The review of the second cuts (design review, section 8) found three ways in
+which a decision is still not bounded. The lower nodes' swing after a bit 5
+decision kicks the clamp lines against it by more than h, so in a deck of
+six comparators with ideal steering D5 chattered for up to 2 us with its
+input 0.24 nA past the trip. The sink is released only when DH falls, at 50
+to 61 % of VDD, so for a fraction of a nanoampere under the rising trip D
+can rest between the rails. Supply ripple moves the comparator's trip by
+more than h/2.
+
+In the converter the flip testbench (``signoff sim signoff/yelquant.toml flip
+--corner tt``, extracted array) reads one clean edge of D5 on a 20 nA/us ramp
+and every shared line within h/2 at node 5 1.8 us after the flip, but 0.2 us
+after it VCN alone moves node 5 by 86 nA against the decision. Under 50 mV at
+2 MHz on VDD, D5 rose 94.5 nA below its transition. That response is the
+copies' and the array's, not the comparator's, and no hysteresis under 1/16
+LSB can hold it, so the plan's correction in the register is needed. It
+changes the architecture and waits for its own review.
+
+A Schmitt second inverter was tried on the reviewer's deck at tt (schematic
+netlists, a short run kept out of the project). With its feedback devices at
+0.5 um it held every decision to one edge but raised h from 13 to 52 nA; at
+2, 4 and 8 um the figures were 31, 25 and 20 nA, and at 8 um D5 chattered
+again (7 edges at 0.2 nA past the trip). No size both stops the chatter and
+leaves room for mismatch under 31.25 nA, so it is not taken.
+
+The model's deck held each node at its trip voltage, where the regenerating
+comparator's D sits part way and its steered feedback follows microvolts, so
+bit 5 appeared to move node 5 by 3.1 nA and the model bench stopped at tt
+(``signoff sim signoff/yelquant.toml model --corner tt --samples 0``). The
+deck now holds every decision low through a switch while the nodes are held,
+so each level is the rising trip, and the model takes its trip as the middle
+of the comparator's hysteresis, which the deck reads from the feedback
+currents on its ramp. At ff_hot the deck still stops on its drift check, with node 5
+moving 5.65 nA at the end of one trim state (``--corner ff_hot``); the model
+rows are judged at tt only.
