@@ -45,7 +45,7 @@ include model/Makefile.inc
 # Bench stimulus
 # ---------------------------------------------------------------------------
 
-STEPS := convert_steps convert_fast_steps calibrate_steps near_steps
+STEPS := convert_steps convert_fast_steps calibrate_steps
 
 stimulus: $(STEPS:%=benches/%.inc)
 

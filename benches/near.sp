@@ -1,36 +1,32 @@
 * Yelquant near-threshold bench
 * ---------------------------------------------------------------------------
-* near.sp  Inputs either side of the major transitions
+* near.sp  Decisions at the transitions that the run finds
 * ---------------------------------------------------------------------------
-* The output register runs in Icarus from its gate netlist (failure record
-* 29), so the steps follow the analog core alone. KLU shortens the runs on the
-* extracted array.
+* yelquant.near runs this deck twice for each bit, with near_run.inc and
+* near_register.spice written into the run's folder. The first run ramps the
+* input through the transition with the clock held low, and the second steps
+* and ramps the input around the transition that the first one found. The
+* register's netlist is a copy whose Icarus image is linked into the folder,
+* because ngspice lowers the case of a path in sim_args.
 .options num_threads=1 klu
 .include spice/yelquant_core.spice
 .include spice/yelquant.spice
-.include spice/yelquant_register_cosim.spice
+.include near_register.spice
 .include benches/rig.inc
-.include benches/near_steps.inc
 
-* each case holds its start code for 1 us, so the latch comes 1.8 us after
-* the step to the target
-.param period=3u latch=2.8u start=6u
+* supply, input, clock and run length
+.include near_run.inc
 
-vsupply  VSUP 0 {vdd}
 iref     VSUP IREF dc 10u
-
-* latch edges at latch + n period, so reset is out before the first step
-vclock   CLKS 0 pulse(0 {vdd} {latch - 0.5n} 1n 1n {period / 2} {period})
-vreset   RST_N 0 pwl(0 0 1u 0 1.001u {vdd})
+vreset   RST_N 0 pwl(0 0 0.5u 0 0.501u {vdd})
 
 .control
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-+ v(iref) v(xdut.xcore.vcn) v(xdut.xcore.vcp) v(xdut.xcore.vg)
 * The bridges of the co-simulated register would cut the truncation
 * tolerance to 1 for the whole circuit. The analog core keeps its default.
 set xtrtol=7
-tran 20n 90u 0 50n
+tran 20n $&stop 0 50n
 rusage time
 let code5 = v(code5)
 let code4 = v(code4)
@@ -44,12 +40,8 @@ let d3 = v(xdut.d3)
 let d2 = v(xdut.d2)
 let d1 = v(xdut.d1)
 let d0 = v(xdut.d0)
-let vbn = v(iref)
-let vcn = v(xdut.xcore.vcn)
-let vcp = v(xdut.xcore.vcp)
-let gate = v(xdut.xcore.vg)
 set wr_singlescale
 set wr_vecnames
-wrdata near.dat code5 code4 code3 code2 code1 code0 d5 d4 d3 d2 d1 d0 vbn vcn vcp gate
+wrdata near.dat code5 code4 code3 code2 code1 code0 d5 d4 d3 d2 d1 d0
 .endc
 .end

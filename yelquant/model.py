@@ -424,8 +424,8 @@ def run_deck(folder, deck, name, extra=()):
         if not Path(path).is_file():
             raise MeasureError(f"{path}: no such file")
     lines = Path(deck).read_text().splitlines()
-    lines = [re.sub(r"^\.include (spice/\S+)", lambda match: f".include {ROOT / match.group(1)}",
-                    line) for line in lines]
+    lines = [re.sub(r"^\.include ((?:spice|benches)/\S+)",
+                    lambda match: f".include {ROOT / match.group(1)}", line) for line in lines]
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
     run = folder / f"{name}.sp"
     run.write_text(text + "\n")

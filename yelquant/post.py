@@ -27,7 +27,8 @@ GATE_LEAD        = 0.2e-6   # s, settling window of VG before each latch edge
 DECISION_LEAD    = 0.3e-6   # s, window before each latch edge that must hold no decision edge
 MIDRAIL          = (0.2, 0.8)  # of VDD, a decision between these at a latch edge is unsettled
 EDGE_GUARD       = 2e-9     # s, the clock edge itself, which kicks the supply, ends the window
-INPUT        = "iin"      # input current column of the gain bench
+FAR_DISTANCE     = 1.0      # LSB, a code farther than this from its input is far off
+INPUT            = "iin"    # input current column of the gain bench
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "g": 1e9, "t": 1e12}
@@ -128,17 +129,7 @@ def conversion_figures(inputs, codes, table, edges, vdd):
     figures.append(("worst_input_lsb", inputs[worst] if distance else -1))
     figures.append(("worst_distance_lsb", distance))
 
-    late = sum(edges_before(time, table[column], edges, DECISION_LEAD, vdd)
-               for column in DECISION_COLUMNS)
-    figures.append(("late_edges", int(late.sum())))
-    figures.append(("late_edges_input_lsb", inputs[int(np.argmax(late))] if late.any() else -1))
-
-    # a flop that samples a decision resting between the rails may read either way
-    levels = np.array([sample_levels(time, table[column], edges) for column in DECISION_COLUMNS])
-    resting = ((levels > MIDRAIL[0] * vdd) & (levels < MIDRAIL[1] * vdd)).sum(axis=0)
-    figures.append(("midrail_decisions", int(resting.sum())))
-    figures.append(("midrail_input_lsb",
-                    inputs[int(np.argmax(resting))] if resting.any() else -1))
+    figures += decision_figures(inputs, table, edges, vdd)
 
     # The clock edge starts 0.5 ns before the latch time and kicks VG through
     # the supply, after the decisions are already held, so it is left out.
@@ -157,53 +148,34 @@ def convert_fast(options):
     return convert(options, "convert_fast.dat")
 
 
-# near bench cases, in the order of benches/near_steps.inc
-NEAR_TRANSITIONS = (31.5, 15.5, 47.5, 7.5, 23.5, 39.5, 55.5)
-NEAR_SIDE        = 0.02     # LSB either side of a transition
-NEAR_STARTS      = (0, 63)
-FAR_DISTANCE     = 1.0      # LSB, a code farther than this from its input is far off
+def decision_figures(inputs, table, edges, vdd):
+    """Late decision edges and decisions between the rails, each with the input at its peak."""
+    time = table["time"]
+    late = sum(edges_before(time, table[column], edges, DECISION_LEAD, vdd)
+               for column in DECISION_COLUMNS)
+    figures = [("late_edges", int(late.sum())),
+               ("late_edges_input_lsb", inputs[int(np.argmax(late))] if late.any() else -1)]
+
+    # a flop that samples a decision resting between the rails may read either way
+    levels = np.array([sample_levels(time, table[column], edges) for column in DECISION_COLUMNS])
+    resting = ((levels > MIDRAIL[0] * vdd) & (levels < MIDRAIL[1] * vdd)).sum(axis=0)
+    figures += [("midrail_decisions", int(resting.sum())),
+                ("midrail_input_lsb", inputs[int(np.argmax(resting))] if resting.any() else -1)]
+    return figures
 
 
-def near_inputs():
-    """Fractional inputs in bench order, each reached from 0 and then from 63."""
-    inputs = []
-    for transition in NEAR_TRANSITIONS:
-        for side in (-NEAR_SIDE, NEAR_SIDE):
-            inputs += [transition + side] * len(NEAR_STARTS)
-    return inputs
-
-
-def near(options):
-    check_timing(options)
-    vdd = supply(options)
-    columns = ["time"] + CODE_COLUMNS + DECISION_COLUMNS + BIAS_COLUMNS + ["gate"]
-    table = read_table(data_dir() / "near.dat", columns)
-
-    inputs = near_inputs()
-    edges = options.offset + np.arange(len(inputs)) * options.period + options.latch
-    codes = read_codes(table, edges, vdd)
-    print("codes read: " + " ".join(str(code) for code in codes))
-
-    distance = np.abs(np.array(codes) - np.array(inputs))
+def far_figures(inputs, codes):
+    """Codes more than FAR_DISTANCE from fractional inputs, with the farthest."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if inputs.shape != codes.shape or inputs.ndim != 1 or inputs.size == 0:
+        raise MeasureError(f"{codes.size} codes read for {inputs.size} inputs")
+    distance = np.abs(codes - inputs)
     worst = int(np.argmax(distance))
     far = int(np.count_nonzero(distance > FAR_DISTANCE))
-    figures = [
-        ("far_codes",        far),
-        ("far_input_lsb",    inputs[worst] if far else -1),
-        ("far_distance_lsb", float(distance[worst])),
-    ]
-
-    # conversion_figures takes integer inputs and codes, so it is given case
-    # numbers for both, and the case named by each monitor is turned back
-    # into its input. Its own code figures are then zero and are dropped.
-    cases = list(range(len(inputs)))
-    for name, value in conversion_figures(cases, cases, table, edges, vdd):
-        if name in ("code_errors", "worst_input_lsb", "worst_distance_lsb"):
-            continue
-        if name.endswith("_input_lsb"):
-            value = inputs[value] if value >= 0 else -1
-        figures.append((name, value))
-    return figures
+    return [("far_codes",        far),
+            ("far_input_lsb",    float(inputs[worst]) if far else -1),
+            ("far_distance_lsb", float(distance[worst]))]
 
 
 def ripple(options):
@@ -334,10 +306,6 @@ def parser():
         command = bench(name, run, f"code sweep from {name}.dat")
         timing(command)
         vdd(command)
-
-    command = bench("near", near, "codes either side of the major transitions")
-    timing(command)
-    vdd(command)
 
     command = bench("ripple", ripple, "codes at mid-scale with supply ripple")
     timing(command)
