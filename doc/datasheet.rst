@@ -346,6 +346,87 @@ the comparator and its open copy), the figures in the next table were read.
      - 8.8
      - 11.0
 
+4.5 Decisions at the transitions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The near testbenches (``benches/near.sp``, run by ``yelquant/near.py``) find
+the transitions of bits 5 to 2, each with every higher bit 0, on the
+converter as it is simulated for sign-off, and then bring the input to
+them. A 20 nA/us ramp up places a 2 nA/us ramp up and back down, and the
+rising and falling transitions are read where D_k crosses half the supply.
+A falling decision lags a ramp far more than a rising one, so the falling
+transition read at 2 nA/us lies some nA under the one that a held input
+reaches. The input is then stepped from 0
+to 2, 5, 10 and 20 nA either side of the rising transition and from 63 to
+as much either side of the falling one, and the code is latched 1.8 us after
+each step. Bits 5 and 4 add a 2 nA/us ramp up through the rising transition
+and down through the falling one at 500 kS/s, crossing each midway between
+two latch edges. Bit 5 adds a case 0.1 LSB under its rising transition with
+50 mV at 2 MHz on the supply, latched at four phases of the ripple.
+
+The next table gives the figures of run T at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - bit 5
+     - bit 4
+     - bit 3
+     - bit 2
+   * - rising transition (LSB)
+     - 31.448
+     - 15.461
+     - 7.470
+     - 3.478
+   * - falling transition (LSB)
+     - 31.392
+     - 15.423
+     - 7.439
+     - 3.449
+   * - difference (nA)
+     - 28.0
+     - 19.3
+     - 15.3
+     - 14.5
+   * - codes read
+     - 31
+     - 24
+     - 16
+     - 16
+   * - codes more than 1 LSB from the input
+     - 0
+     - 0
+     - 0
+     - 0
+   * - decision edges in the last 0.3 us before a latch
+     - 24
+     - 0
+     - 4
+     - 0
+   * - decisions between 20 and 80 % of VDD at a latch
+     - 8
+     - 3
+     - 0
+     - 0
+   * - run time on one core (s)
+     - 737
+     - 606
+     - 561
+     - 464
+
+Every late edge of bit 5 lies in the ripple case at 31.348 LSB, where the
+ripple takes D5 and every lower decision across each latch edge, and the
+register read 31, 31, 32 and 32. D5 rests between 1.04 and 1.44 V at the
+latch edge after six of the eight steps from 63, after the step from 0 to 20
+nA under the rising transition and once on the ramp down, and D4 between
+0.99 and 1.31 V after the steps from 63 to 2 and 5 nA over its falling
+transition and once on the ramp down. The register read 32 or 16 each time,
+at most 0.65 LSB from the input. For bit 3 the step from 0 to 2 nA under the
+rising transition (7.466 LSB) raised D3 0.08 us before the latch edge, and
+the register read 8.
+
 5. Characteristics
 ------------------
 
@@ -555,27 +636,27 @@ the residual after the search stays within its budget of 1/32 LSB.
      - 0.136
      - 0.156
      - extracted array
-   * - near_far_codes
+   * - near5 to near2_far_codes
      - 0 codes
      - 0
-     - 0
-     - 0
-     - 0
-     - extracted array
-   * - near_late_edges
+     - 
+     - 
+     - 
+     - extracted array, run T, tt only
+   * - near5 to near2_late_edges
      - 0 edges
-     - 0
-     - 0
-     - 0
-     - 0
-     - extracted array
-   * - near_midrail_decisions
+     - 24 (bit 5) and 4 (bit 3) (missed)
+     - 
+     - 
+     - 
+     - extracted array, run T, tt only
+   * - near5 to near2_midrail_decisions
      - 0 decisions
-     - 0
-     - 0
-     - 0
-     - 0
-     - extracted array
+     - 8 (bit 5) and 3 (bit 4) (missed)
+     - 
+     - 
+     - 
+     - extracted array, run T, tt only
    * - window_low_margin
      - at least 0 mV
      - 233.3
@@ -839,6 +920,10 @@ hour, and caught the same three faults.
      - extracted array less its shorted dummies, schematic leaves, register
        co-simulated (extracted kit cells in the power testbench); model;
        routed logic
+   * - T
+     - ``signoff sim signoff/yelquant.toml nearK --corner tt --samples 0``
+       for K = 5, 4, 3 and 2 on 6f533ca, each on one core, two at a time
+     - the same as S
    * - R
      - ``bash .ci/run`` on a clean clone of cae5d0b, the same way
      - the same, with every half of the trim DACs at 1.2/18
@@ -881,7 +966,9 @@ with its reason, and CI prints that list.
    * - ci_wall_time
      - CI took 40 minutes in run R and 39 minutes in run S, within the 45 that it must never pass but over the 30 that it aims at (section 12 and failure record 28).
    * - review findings G1 to G5 and H1 to H5
-     - the quiet shared lines, the regenerating comparator, the near testbench at the real transitions and the calibration that sees the conversion thresholds are not built (design review, section 5).
+     - the quiet shared lines, the regenerating comparator and the calibration that sees the conversion thresholds are not built (design review, section 5).
+   * - near5_late_edges, near3_late_edges, near5_midrail_decisions and near4_midrail_decisions
+     - at tt the supply ripple case of bit 5 gives 24 late edges, a step of bit 3 gives 4, and the falling decisions of bits 5 and 4 rest near 60 % of VDD at 11 latch edges (section 4.5). The near rows are not run at ss_cold, ss_hot or ff_hot yet.
    * - register_sparkle_codes
      - an input a few nA from a major transition can latch 63 for 31 or 32. The bound on each comparator's decision time and the register's correction are not built.
    * - codes_1msps (stretch)

@@ -79,6 +79,7 @@ built yet, are listed in `signoff/pending` with their reasons.
 | Run | Command | Netlist |
 |---|---|---|
 | S | `bash .ci/run` on a clean clone of 8e40f20 with `../shared` beside it, an empty HOME and CI=true | extracted array less its shorted dummies; register co-simulated; model; routed logic |
+| T | `signoff sim signoff/yelquant.toml nearK --corner tt --samples 0` for K = 5, 4, 3 and 2 on 6f533ca, each on one core, two at a time | the same as S |
 | R | `bash .ci/run` on a clean clone of cae5d0b, the same way | the same, with the trim DAC's halves all 1.2/18 |
 | N | `bash .ci/run` on a clean clone of 97cae3b, the same way | extracted array; register as extracted kit cells; model; routed logic |
 | L | `signoff sim crossings/calibrate.toml calibrate --corner tt` on a820b7a | extracted array, whole logic co-simulated |
@@ -111,7 +112,8 @@ run S, the worst over the corners or samples that the row names.
 
 The project adds rows of its own for the settling of each conversion, the
 comparison window and the matching budgets of the plan. They are given in the
-following table, from the same run.
+following table, from the same run except the near rows, which come from run
+T at tt alone.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -119,9 +121,9 @@ following table, from the same run.
 | convert_midrail_decisions | 0 decisions | 0 at each corner | all | met |
 | convert_gate_settling | at most 0.5 mV | 0.226 mV (ss_hot) | all | met |
 | convert_vbn_spread | at most 0.5 mV | 0.162 mV (ss_cold) | all | met |
-| near_far_codes | 0 codes | 0 at each corner | all | met |
-| near_late_edges | 0 edges | 0 at each corner | all | met |
-| near_midrail_decisions | 0 decisions | 0 at each corner | all | met; the near inputs lie on one side of the real transitions (design review, G3) |
+| near5_far_codes to near2_far_codes | 0 codes | 0 at tt (T) | all | met at tt; not run at the other corners yet |
+| near5_late_edges to near2_late_edges | 0 edges | 24 for bit 5 (supply ripple case) and 4 for bit 3 at tt (T) | all | missed at tt |
+| near5_midrail_decisions to near2_midrail_decisions | 0 decisions | 8 for bit 5 and 3 for bit 4 at tt (T) | all | missed at tt |
 | window_low_margin | at least 0 mV | 54.0 mV (ss_hot) | all | met |
 | window_high_margin | at least 0 mV | -45.8 mV (ss_hot); 47.9 to 74.2 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
 | copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.091 to 0.098 % | tt, 40 samples | met |
