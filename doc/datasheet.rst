@@ -49,8 +49,9 @@ The blocks are listed in the next table.
      - Function
    * - bias_gen
      - ``xschem/bias_gen.sch``
-     - cascode, common-gate and follower biases from VBN, and clamp lines
-       driven by unity-gain followers from their replicas
+     - cascode, common-gate and follower biases from VBN, a PMOS cascode
+       line of its own for the input cascode, and clamp lines driven by
+       unity-gain followers from their replicas
    * - input_mirror
      - ``xschem/input_mirror.sch``
      - input loop, input isolation, six cascoded PMOS copies
@@ -426,6 +427,114 @@ transition and once on the ramp down. The register read 32 or 16 each time,
 at most 0.65 LSB from the input. For bit 3 the step from 0 to 2 nA under the
 rising transition (7.466 LSB) raised D3 0.08 us before the latch edge, and
 the register read 8.
+
+4.6 Shared lines after a decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When bit 5 decides, the lower nodes swing from one clamp to the other and
+the array steers the bit 5 weights, so every shared line moves. The flip
+testbench (``benches/flip.sp``) ramps the converter at 20 nA/us from 31.1 LSB
+through the bit 5 transition, which it finds where D5 crosses half the
+supply, and reads each line's departure from the trend that it followed
+before the flip. A second run holds node 5 at its voltage at the flip,
+riding on the trip replica, with the input at the flip current, and steps a
+small current into each line in turn (VG through a 20 nA input step, since
+the input loop holds VG against a current). The change in the holding
+source's current per millivolt of the line gives the current that the line
+moves at the deciding node. Comparator 5's own feedback current, the sum of
+its two steered branches each read while it flows into the node, stands for
+h; it is the static part of the hysteresis, so the rows that hold each line
+within h/2 1.8 us after the flip err on the safe side. A third run ramps at
+10 nA/us from 150 nA under the transition with 50 mV at 2 MHz on VDD until D5
+first rises.
+
+The next table gives the figures of run U (``signoff sim
+signoff/yelquant.toml flip --corner C --samples 0``, extracted array). TR
+moves by 0.03 to 0.04 mV 0.2 us after the flip at every corner and reaches
+node 5 only through VBL and VBH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - bit 5 transition found (LSB)
+     - 31.462
+     - 31.381
+     - 31.463
+     - 31.477
+   * - feedback current h of comparator 5 (nA)
+     - 11.0
+     - 5.3
+     - 10.8
+     - 14.5
+   * - edges of D5 on the ramp
+     - 1
+     - 1
+     - 1
+     - 1
+   * - VBL at node 5, 0.2 and 1.8 us after the flip (nA)
+     - 3.8 and 0.00
+     - 3.5 and 0.01
+     - 4.7 and 0.00
+     - 4.5 and 0.02
+   * - VBH at node 5, 0.2 and 1.8 us after the flip (nA)
+     - 0.9 and 0.04
+     - 0.1 and 0.00
+     - 0.9 and 0.00
+     - 2.3 and 0.05
+   * - VBN at node 5, 0.2 and 1.8 us after the flip (nA)
+     - 43.2 and 2.31
+     - 57.1 and 2.73
+     - 34.5 and 0.78
+     - 37.9 and 1.50
+   * - VCN at node 5, 0.2 and 1.8 us after the flip (nA)
+     - 86.2 and 1.11
+     - 92.6 and 1.90
+     - 44.9 and 1.07
+     - 64.5 and 2.01
+   * - VCP at node 5, 0.2 and 1.8 us after the flip (nA)
+     - 1.5 and 0.35
+     - 8.1 and 0.79
+     - 16.3 and 0.07
+     - 10.3 and 0.15
+   * - VCPI at node 5, 0.2 and 1.8 us after the flip (nA)
+     - 3.1 and 0.08
+     - 4.4 and 0.16
+     - 1.7 and 0.03
+     - 2.3 and 0.04
+   * - VCG at node 5, 0.2 and 1.8 us after the flip (nA)
+     - 0.5 and 0.08
+     - 0.4 and 0.02
+     - 0.2 and 0.21
+     - 0.4 and 0.26
+   * - VBF at node 5, 0.2 and 1.8 us after the flip (nA)
+     - 2.8 and 0.14
+     - 2.9 and 0.17
+     - 1.9 and 0.04
+     - 2.0 and 0.07
+   * - VG at node 5, 0.2 and 1.8 us after the flip (nA)
+     - 37.9 and 2.77
+     - 35.5 and 2.19
+     - 30.6 and 2.59
+     - 46.5 and 5.96
+   * - D5 rise under the transition with 50 mV at 2 MHz (nA)
+     - 94.5
+     - 150 or more
+     - 150 or more
+     - 109.4
+
+Every line lies within h/2 at 1.8 us except VBN at ss_cold, 2.73 nA against
+2.67 nA. At 0.2 us, when the lower bits are still deciding, VCN and VG each
+move node 5 by tens of nA against the decision and VBN by as much in its
+favour, several times h. Under supply ripple D5 rises 95 to over 150 nA
+under its transition, against h/2 of 2.7 to 7.2 nA, so the hysteresis cannot
+hold a near input under ripple. Both stand as open findings (design review,
+section 8, M1 and M3) and on the pending list.
 
 5. Characteristics
 ------------------

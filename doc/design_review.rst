@@ -316,24 +316,30 @@ stands on the pending list.
      - A decision kicks the shared clamp lines and the trip replica by about
        45 mV, which pushes the comparator above it back for about 3 us.
      - high
-     - open; taken by the quiet shared lines (TR, VBL and VBH driven from a
-       low impedance) with a bench that flips D5 and prints each shared
-       line's excursion as the current that it moves at node 5. A first cut
-       of followers is reviewed in section 6 and not yet in the converter
+     - built in part: VBL and VBH are driven by followers of 2 uA from their
+       replicas, so TR loads only the followers' gates, and the ``flip``
+       testbench prints each shared line's excursion 0.2 and 1.8 us after a
+       D5 flip as the current that it moves at node 5, with a row for each
+       line at 1.8 us. Open: 0.2 us after the flip VCN still moves node 5 by
+       86 nA against the decision at tt (section 8, M1)
    * - G2
      - Without regeneration, 17 of 85 latch edges in slow ramps at tt saw a
        decision between 20 and 80 % of VDD.
      - high
-     - open; taken by the regenerating comparator (the bound on decision
-       time of F4), after G1. The convert and near testbenches now count
-       decisions between 20 and 80 % of VDD at their latch edges, with a
-       row each, though neither brings an input near a real transition
+     - built in part: each comparator regenerates with two steered currents
+       (section 8). Open: the near testbenches read 8 such decisions for
+       bit 5 and 3 for bit 4 at tt, a few nA over the falling transitions
+       (rows near5_midrail_decisions and near4_midrail_decisions; section
+       8, M1 and M2)
    * - G3
      - The near bench steps to the nominal transitions, which lie 0.05 to
        0.2 LSB above the real ones, so no comparator is near its trip point.
      - high
-     - open; taken by the near bench rebuilt to find each transition in the
-       same run and to count decisions resting between 20 and 80 % of VDD
+     - built: the near testbenches (near5 to near2) find the rising and
+       falling transitions of bits 5 to 2 in their own runs and step from 0
+       and 63 to 2 to 20 nA either side of them, with rows for far codes,
+       late edges and decisions between 20 and 80 % of VDD at every corner;
+       their misses stand on the pending list
    * - G4
      - Calibration and conversion see different thresholds, and the
        agreement row, an rms over 63 transitions, hides a single one far off.
@@ -367,25 +373,34 @@ stands on the pending list.
      - Lines of each comparator's own would still be tied to the shared trip
        replica, and each node kicks its own line.
      - high
-     - open; taken with G1 (lines driven from a low impedance, with their
-       start-up time and current in the budgets)
+     - built: one follower of 2 uA on each of VBL and VBH (section 6 and
+       8), which add 3.7 to 4.0 uA; the power testbench reads 596.3 uW at
+       tt, and the lines settle within 1 mV 36 to 45 us after power-up, as
+       the reviewer of section 8 measured
    * - H2
      - VBN, VG and VCP move nodes by more than the hysteresis holds, and the
        pin's kick reaches every copy through VCP.
      - high
-     - open; taken with G1 (every shared line's limit stated in nA at the
-       deciding node, and a VCP line of the input cascode's own)
+     - built: the input cascode's gate has a line of its own (VCPI), and
+       rows flip_*_settled hold each shared line's current at node 5 within
+       h/2 1.8 us after a flip; VBN misses that row at ss_cold
    * - H3
      - Supply ripple near 31.5 LSB can toggle D5 faster than the lower bits
        follow.
      - high
-     - open; taken with G2 (ripple response at the trip point under h/2, and
-       a ripple case in the near bench)
+     - measured, not met: under 50 mV at 2 MHz D5 rises 94.5 nA under its
+       transition at tt and 109 nA at ff_hot, and at least 150 nA under it
+       at ss_cold and ss_hot, against h/2 of 2.7 to 7.2 nA (row
+       flip_ripple_at_trip), and the near5 ripple case takes D5 across every
+       latch edge at tt. No hysteresis under 1/16 LSB holds this, so the
+       register needs a correction of its own, which waits for its review
    * - H4
      - The hysteresis is in neither the calibration budget nor the model.
      - medium
-     - open; taken with G2 and the calibration on transistors (h carried
-       per comparator in the model, DNL in both sweep directions)
+     - built in part: the model carries each comparator's h as a Schmitt
+       trigger, read by its deck from the two feedback currents, and takes
+       DNL and INL in both sweep directions. Open: the calibration residual
+       is not yet budgeted as 1/16 LSB + h
    * - H5
      - The calibration has 8 spare cycles, too few for more samples a trial.
      - medium
@@ -633,9 +648,10 @@ added, which the table names where it covers a finding.
        kick from the array's own lines is larger than the reviewer's. A
        Schmitt second inverter, tried on the reviewer's deck at tt, ended the
        chatter only with h of 25 to 31 nA, which leaves no room for mismatch
-       under 1/16 LSB, and is not taken (failure record 36). The near
-       testbench does not yet hold inputs within a few nA of the transitions
-       that it finds (G3)
+       under 1/16 LSB, and is not taken (failure record 36). At tt the near
+       testbenches read D3 rising 1.72 us after a step to 2 nA under its
+       transition, and D5 and D4 resting between the rails a few nA over
+       their falling transitions (run T)
    * - M2
      - A decision can rest between the rails with no disturbance. The sink
        is released only when DH falls, and DH trips at 50 to 61 % of VDD, so

@@ -17,7 +17,7 @@ from yelquant.measure import MeasureError
 from yelquant.model import (
     LSB, NODES, UNIT, codes_from_bits, comparator_delays, comparator_hysteresis,
     core_transitions, linearity, nominal_injection, nominal_trip, nominal_weight, parameters,
-    ramp_source, read_printed, read_sweep, rms_difference, state_levels,
+    first_error, ramp_source, read_printed, read_sweep, rms_difference, state_levels,
     transitions_from_codes, trim_trips, window_times, write_parameters,
 )
 import model_states
@@ -491,3 +491,14 @@ def test_written_parameters_are_read_back_by_the_model(tmp_path):
     points, _ = alone_transitions(result.stdout, falling=True)
     fall = scale * (trips[5][8] - hysteresis[5]) / gains[5] / LSB
     assert points[31] == pytest.approx(fall, abs=0.011)
+
+
+def test_a_failed_stepping_method_is_not_an_error():
+    log = ("Note: Starting dynamic gmin stepping\n"
+           "Warning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\n"
+           "Note: True gmin stepping completed\n")
+    assert first_error(log) is None
+    failed = log + "doAnalyses: TRAN:  Timestep too small\nError: simulation failed\n"
+    assert first_error(failed) == "Error: simulation failed"
+    assert first_error("Error: no such vector trip5\n") == "Error: no such vector trip5"

@@ -47,6 +47,10 @@ RTL = ["rtl/yelquant_register.sv", "rtl/yelquant_calibration.sv", "rtl/yelquant_
 
 ERROR_LINE = re.compile(r"\berror\b|no such vector|not available|failed", re.IGNORECASE)
 
+# ngspice reports a failed gmin or source stepping step and goes on to the
+# next method; if every method fails, its own error lines follow.
+STEPPING_LINE = re.compile(r"^\s*warning: .*stepping failed\s*$", re.IGNORECASE)
+
 
 # ---------------------------------------------------------------------------
 # Nominal values
@@ -471,10 +475,18 @@ def run_deck(folder, deck, name, extra=()):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {result.returncode}")
-    for line in log.splitlines():
-        if ERROR_LINE.search(line):
-            raise MeasureError(f"{name}: {line.strip()}")
+    error = first_error(log)
+    if error:
+        raise MeasureError(f"{name}: {error}")
     return log
+
+
+def first_error(log):
+    """The first line of an ngspice log that reports an error, or None."""
+    for line in log.splitlines():
+        if ERROR_LINE.search(line) and not STEPPING_LINE.match(line):
+            return line.strip()
+    return None
 
 
 def block_parameters(folder):
