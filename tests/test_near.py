@@ -130,7 +130,8 @@ def test_search_runs_hold_the_clock():
     text = run_include(stimulus)
     assert "vclock   CLKS 0 dc 0" in text
     assert "vsupply  VSUP 0 dc {vdd}" in text
-    assert stimulus.points[0][1] == pytest.approx(3.05)
+    assert stimulus.points[0][1] == 0
+    assert stimulus.points[1][1] == pytest.approx(3.05)
     assert stimulus.points[-1][1] == pytest.approx(3.65)
 
 

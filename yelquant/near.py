@@ -37,6 +37,9 @@ COARSE_BELOW = 0.45      # LSB under the nominal transition
 COARSE_ABOVE = 0.15      # LSB over it
 COARSE_RATE  = 20        # nA/us
 SEARCH_LEAD  = 1e-6      # s
+# The search runs start from no input and reach their first level in 0.2 us,
+# because at ss_cold no method found the operating point at 31.05 LSB.
+SEARCH_RISE  = 0.2e-6    # s
 FINE_START   = 60        # nA under the coarse rising transition
 FINE_BELOW   = 20        # nA, slow window under the coarse rising transition
 FINE_ABOVE   = 4         # nA, and over it
@@ -110,7 +113,7 @@ def coarse_stimulus(bit):
     """Lead at the bottom, then up through the nominal transition."""
     low = NOMINAL[bit] - COARSE_BELOW
     high = NOMINAL[bit] + COARSE_ABOVE
-    stimulus = Stimulus([(0.0, low), (SEARCH_LEAD, low)])
+    stimulus = Stimulus([(0.0, 0.0), (SEARCH_RISE, low), (SEARCH_LEAD, low)])
     end = SEARCH_LEAD + rate_time((high - low) * LSB * 1e9, COARSE_RATE)
     stimulus.ramp(end, high)
     stimulus.stop = end
@@ -124,7 +127,7 @@ def fine_stimulus(rising):
     """
     nano = 1e-9 / LSB
     bottom = rising - FINE_START * nano
-    stimulus = Stimulus([(0.0, bottom), (SEARCH_LEAD, bottom)])
+    stimulus = Stimulus([(0.0, 0.0), (SEARCH_RISE, bottom), (SEARCH_LEAD, bottom)])
     start = SEARCH_LEAD + rate_time(FINE_START - FINE_BELOW, COARSE_RATE)
     turn = start + rate_time(FINE_BELOW + FINE_ABOVE, FINE_RATE)
     end = turn + rate_time(FINE_DOWN, FINE_RATE)
