@@ -308,3 +308,17 @@ def test_command_fails_without_its_run(tmp_path):
 def test_stimulus_input_between_corners():
     stimulus = Stimulus([(0.0, 1.0), (1e-6, 3.0)])
     assert stimulus.input_at(0.5e-6) == pytest.approx(2.0)
+
+
+def test_searches_ignore_the_lead():
+    stimulus = coarse_stimulus(5)
+    time = np.arange(0, stimulus.stop, 5e-9)
+    wave = decision(time, stimulus, UP, DOWN)
+    wave[time < 0.5e-6] = VDD
+    assert coarse_transition(time, wave, stimulus, VDD) == pytest.approx(UP, abs=0.2 * NANO)
+    stimulus, windows = fine_stimulus(UP + 8 * NANO)
+    time = np.arange(0, stimulus.stop, 5e-9)
+    wave = decision(time, stimulus, UP, DOWN)
+    wave[time < 0.5e-6] = VDD
+    up, down = found_transitions(time, wave, stimulus, windows, VDD)
+    assert up == pytest.approx(UP, abs=0.02 * NANO)

@@ -140,8 +140,12 @@ def fine_stimulus(rising):
 
 
 def coarse_transition(time, decision, stimulus, vdd):
-    """Input in LSB where the decision first rises on the fast ramp."""
-    found = transitions(stimulus.input_at(time), decision, vdd, True)
+    """Input in LSB where the decision first rises on the fast ramp, after the
+    lead in which the core settles from its rise out of no input."""
+    time = np.asarray(time, dtype=float)
+    settled = time >= SEARCH_LEAD
+    found = transitions(stimulus.input_at(time[settled]), np.asarray(decision)[settled],
+                        vdd, True)
     if found.size == 0:
         raise MeasureError("the decision never rises on the fast ramp")
     return float(found[0])
@@ -149,12 +153,12 @@ def coarse_transition(time, decision, stimulus, vdd):
 
 def found_transitions(time, decision, stimulus, windows, vdd):
     """Inputs in LSB where the decision last rises on the slow way up and last
-    falls on the way down. A rise before the slow window fails."""
+    falls on the way down. A rise between the lead and the slow window fails."""
     time = np.asarray(time, dtype=float)
     decision = np.asarray(decision, dtype=float)
     start, turn, end = windows
     sweep = stimulus.input_at(time)
-    early = time < start
+    early = (time >= SEARCH_LEAD) & (time < start)
     if np.any(decision[early] > vdd / 2):
         raise MeasureError("the decision is high before the slow ramp up")
     up = (time >= start) & (time <= turn)
