@@ -36,10 +36,11 @@ NOMINAL = {5: 31.5, 4: 15.5, 3: 7.5, 2: 3.5}
 COARSE_BELOW = 0.45      # LSB under the nominal transition
 COARSE_ABOVE = 0.15      # LSB over it
 COARSE_RATE  = 20        # nA/us
-SEARCH_LEAD  = 1e-6      # s
-# The search runs start from no input and reach their first level in 0.2 us,
-# because at ss_cold no method found the operating point at 31.05 LSB.
-SEARCH_RISE  = 0.2e-6    # s
+# The search runs start from no input, because at ss_cold no method found
+# the operating point at 31.05 LSB. They ramp to their first level in 1 us,
+# since a 0.2 us rise overshot the bit 5 trip at tt and D5 took 1.8 us to fall.
+SEARCH_RISE  = 1e-6      # s
+SEARCH_LEAD  = 3e-6      # s
 FINE_START   = 60        # nA under the coarse rising transition
 FINE_BELOW   = 20        # nA, slow window under the coarse rising transition
 FINE_ABOVE   = 4         # nA, and over it
