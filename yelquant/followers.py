@@ -2,14 +2,15 @@
 # followers.py  Phase margin of the clamp line followers
 # ---------------------------------------------------------------------------
 
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from yelquant.measure import MeasureError, complex_column, phase_margin, read_table
+from yelquant.measure import (
+    MeasureError, complex_column, phase_margin, print_figures, read_table, run_folder,
+)
 
 ROOT   = Path(__file__).resolve().parents[1]
 DECK   = ROOT / "benches" / "followers.sp"
@@ -108,21 +109,7 @@ def run(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder or not Path(folder).is_dir():
-            raise MeasureError("SIGNOFF_DIR must name the run's folder")
-        figures = run(Path(folder))
-    except (MeasureError, OSError) as error:
-        print(f"followers: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"followers: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("followers", lambda: run(run_folder()))
 
 
 if __name__ == "__main__":

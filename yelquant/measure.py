@@ -2,6 +2,9 @@
 # measure.py  Figures measured from ngspice bench data
 # ---------------------------------------------------------------------------
 
+import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +16,39 @@ LOGIC_HIGH = 0.7        # fraction of vdd
 
 class MeasureError(ValueError):
     """Bench data or arguments from which no figure can be measured."""
+
+
+# ---------------------------------------------------------------------------
+# Command benches
+# ---------------------------------------------------------------------------
+
+def run_folder():
+    """The run's folder that the sign-off command names in SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise MeasureError("SIGNOFF_DIR must name the run's folder")
+    return Path(folder)
+
+
+def print_figures(label, run):
+    """Run a command bench and print its figures as name = value lines.
+
+    Returns 0, or 1 with the reason on stderr when the bench fails or a figure
+    is not finite, so that no figure of a failed run is printed.
+    """
+    try:
+        figures = run()
+    except (MeasureError, OSError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"{label}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.6g}"
+        print(f"{name} = {text}")
+    return 0
 
 
 # ---------------------------------------------------------------------------

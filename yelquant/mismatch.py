@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from yelquant.measure import MeasureError, read_table
+from yelquant.measure import MeasureError, print_figures, read_table
 
 REFERENCE_UNITS = 40
 LSB_UNITS       = 2          # half-LSB units in one LSB
@@ -322,18 +322,8 @@ def main(arguments=None):
     parser.add_argument("--data", metavar="DIR",
                         help="folder of the bench data (default $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
-    try:
-        figures = BENCHES[options.bench](data_folder(options.data))
-    except MeasureError as error:
-        print(f"mismatch {options.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"mismatch {options.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"mismatch {options.bench}",
+                         lambda: BENCHES[options.bench](data_folder(options.data)))
 
 
 if __name__ == "__main__":

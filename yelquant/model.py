@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from yelquant.measure import MeasureError, read_table
+from yelquant.measure import MeasureError, print_figures, read_table, run_folder
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -534,13 +534,6 @@ def model_transitions(folder, calibrate, reference):
 # Command line
 # ---------------------------------------------------------------------------
 
-def data_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        raise MeasureError("SIGNOFF_DIR must name the run's folder")
-    return Path(folder)
-
-
 def model_bench(folder):
     values, trip_voltages = block_parameters(folder)
     write_parameters(folder / "model.par", values)
@@ -611,18 +604,8 @@ def main(arguments=None):
     parser.add_argument("bench", choices=sorted(BENCHES_RUN), metavar="BENCH",
                         help=", ".join(sorted(BENCHES_RUN)))
     options = parser.parse_args(arguments)
-    try:
-        figures = BENCHES_RUN[options.bench](data_folder())
-    except (MeasureError, OSError) as error:
-        print(f"model {options.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"model {options.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"model {options.bench}",
+                         lambda: BENCHES_RUN[options.bench](run_folder()))
 
 
 if __name__ == "__main__":

@@ -4,14 +4,12 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from yelquant.measure import MeasureError, read_table, transitions
+from yelquant.measure import MeasureError, print_figures, read_table, run_folder, transitions
 from yelquant.model import BENCHES, ROOT, run_deck
 from yelquant.post import (
     CODE_COLUMNS, DECISION_COLUMNS, decision_figures, far_figures, read_codes, supply,
@@ -329,22 +327,8 @@ def main(arguments=None):
     parser.add_argument("--bit", type=int, choices=sorted(NOMINAL), required=True)
     parser.add_argument("--vdd", type=float, help="supply voltage, V (default $SIGNOFF_VDD)")
     options = parser.parse_args(arguments)
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder or not Path(folder).is_dir():
-            raise MeasureError("SIGNOFF_DIR must name the run's folder")
-        figures = bench(Path(folder), options.bit, supply(options))
-    except (MeasureError, OSError) as error:
-        print(f"near {options.bit}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"near {options.bit}: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.6g}"
-        print(f"{name} = {text}")
-    return 0
+    return print_figures(f"near {options.bit}",
+                         lambda: bench(run_folder(), options.bit, supply(options)))
 
 
 if __name__ == "__main__":

@@ -24,7 +24,11 @@ cascode of its own above its units and steers its current either into its
 comparison node or straight into VDD, so the unit drains stay put whichever
 way the group is steered. Each comparison node is held by two clamps whose
 gates come from replicas of the clamps sitting at a replica of the first
-inverter's trip point.
+inverter's trip point, through unity-gain followers of 2 uA each. Each
+comparator steers two small feedback currents into its node or a dump by its
+own decision, so the decision regenerates with a hysteresis of 10 to 16 nA.
+The input cascode has a gate line of its own, apart from the copies'
+cascodes.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating rules, the
 calibration sequence and every figure with its source.
@@ -55,7 +59,7 @@ bench simulates it with each kit cell extracted from the kit's own layout.
 
 | Block | Source | Function |
 |---|---|---|
-| bias_gen | `xschem/bias_gen.sch` | cascode, common-gate, clamp and follower biases from VBN |
+| bias_gen | `xschem/bias_gen.sch` | cascode, common-gate, clamp and follower biases from VBN, clamp line followers, the input cascode's own line |
 | input_mirror | `xschem/input_mirror.sch` | input loop, input isolation, six cascoded PMOS copies |
 | threshold_array | `xschem/threshold_array.sch`, `layout/threshold_array.tcl`, `layout/extract.tcl`, `layout/active.py` | 789 half-LSB units, group cascodes, steering pairs, injection groups |
 | comparator | `xschem/comparator.sch` | node clamps, steered feedback current, two-inverter gain stage, complement buffers |
