@@ -365,68 +365,130 @@ and down through the falling one at 500 kS/s, crossing each midway between
 two latch edges. Bit 5 adds a case 0.1 LSB under its rising transition with
 50 mV at 2 MHz on the supply, latched at four phases of the ripple.
 
-The next table gives the figures of run T at tt.
+The next table gives the figures of run U at each corner. At tt the four
+testbenches took 737, 606, 561 and 464 s on one core beside one other run
+(run T, ``signoff sim`` on 6f533ca), nearly all of it in the stepped run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 44 14 14 14 14
 
    * - Figure
-     - bit 5
-     - bit 4
-     - bit 3
-     - bit 2
-   * - rising transition (LSB)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - rising transition (LSB), bit 5
+     - 31.447
+     - 31.358
      - 31.448
+     - 31.467
+   * - rising transition (LSB), bit 4
      - 15.461
+     - 15.365
+     - 15.454
+     - 15.480
+   * - rising transition (LSB), bit 3
      - 7.470
+     - 7.373
+     - 7.451
+     - 7.481
+   * - rising transition (LSB), bit 2
      - 3.478
-   * - falling transition (LSB)
+     - 3.386
+     - 3.451
+     - 3.482
+   * - falling transition (LSB), bit 5
      - 31.392
+     - 31.298
+     - 31.391
+     - 31.416
+   * - falling transition (LSB), bit 4
      - 15.423
+     - 15.331
+     - 15.423
+     - 15.444
+   * - falling transition (LSB), bit 3
      - 7.439
+     - 7.347
+     - 7.422
+     - 7.446
+   * - falling transition (LSB), bit 2
      - 3.449
-   * - difference (nA)
-     - 28.0
-     - 19.3
-     - 15.3
-     - 14.5
-   * - codes read
-     - 31
-     - 24
-     - 16
-     - 16
-   * - codes more than 1 LSB from the input
+     - 3.363
+     - 3.423
+     - 3.448
+   * - codes more than 1 LSB from the input, bit 5
+     - 0
+     - 1
+     - 1
+     - 0
+   * - codes more than 1 LSB from the input, bit 4
      - 0
      - 0
      - 0
      - 0
-   * - decision edges in the last 0.3 us before a latch
-     - 24
+   * - codes more than 1 LSB from the input, bit 3
+     - 0
+     - 0
+     - 0
+     - 0
+   * - codes more than 1 LSB from the input, bit 2
+     - 0
+     - 0
+     - 0
+     - 0
+   * - decision edges in the last 0.3 us before a latch, bit 5
+     - 25
+     - 59
+     - 45
+     - 34
+   * - decision edges in the last 0.3 us before a latch, bit 4
+     - 0
+     - 10
+     - 4
+     - 0
+   * - decision edges in the last 0.3 us before a latch, bit 3
      - 0
      - 4
      - 0
-   * - decisions between 20 and 80 % of VDD at a latch
-     - 8
+     - 0
+   * - decision edges in the last 0.3 us before a latch, bit 2
+     - 0
+     - 3
      - 3
      - 0
+   * - decisions between 20 and 80 % of VDD at a latch, bit 5
+     - 8
+     - 12
+     - 8
+     - 2
+   * - decisions between 20 and 80 % of VDD at a latch, bit 4
+     - 3
+     - 4
+     - 1
      - 0
-   * - run time on one core (s)
-     - 737
-     - 606
-     - 561
-     - 464
+   * - decisions between 20 and 80 % of VDD at a latch, bit 3
+     - 1
+     - 2
+     - 1
+     - 0
+   * - decisions between 20 and 80 % of VDD at a latch, bit 2
+     - 0
+     - 0
+     - 0
+     - 0
 
-Every late edge of bit 5 lies in the ripple case at 31.348 LSB, where the
-ripple takes D5 and every lower decision across each latch edge, and the
-register read 31, 31, 32 and 32. D5 rests between 1.04 and 1.44 V at the
-latch edge after six of the eight steps from 63, after the step from 0 to 20
-nA under the rising transition and once on the ramp down, and D4 between
-0.99 and 1.31 V after the steps from 63 to 2 and 5 nA over its falling
-transition and once on the ramp down. The register read 32 or 16 each time,
-at most 0.65 LSB from the input. For bit 3 the step from 0 to 2 nA under the
-rising transition (7.466 LSB) raised D3 0.08 us before the latch edge, and
-the register read 8.
+The difference between the two transitions includes the lag of the falling
+decision on the 2 nA/us ramp, so it is wider than the comparator's own
+hysteresis. Every bit misses a row at some corner. For bit 5 at tt and
+ss_hot most late edges lie in the ripple case, where the ripple takes D5
+and every lower decision across the latch edges, and D5 rests between the
+rails at the latch edge after most steps from 63 to a few nA either side of
+its falling transition. At ss_cold the step from 63 to 20 nA under the
+falling bit 5 transition read a code 31.7 LSB off, the sparkle code of case
+C1. These stand as open findings (design review, section 8) and on the
+pending list.
 
 4.6 Shared lines after a decision
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -748,24 +810,24 @@ the residual after the search stays within its budget of 1/32 LSB.
    * - near5 to near2_far_codes
      - 0 codes
      - 0
-     - 
-     - 
-     - 
-     - extracted array, run T, tt only
+     - 1 (bit 5, missed)
+     - 1 (bit 5, missed)
+     - 0
+     - extracted array, run U
    * - near5 to near2_late_edges
      - 0 edges
-     - 24 (bit 5) and 4 (bit 3) (missed)
-     - 
-     - 
-     - 
-     - extracted array, run T, tt only
+     - 25 (bit 5, missed)
+     - 59, 10, 4 and 3 (bits 5 to 2, missed)
+     - 45, 4 and 3 (bits 5, 4 and 2, missed)
+     - 34 (bit 5, missed)
+     - extracted array, run U
    * - near5 to near2_midrail_decisions
      - 0 decisions
-     - 8 (bit 5) and 3 (bit 4) (missed)
-     - 
-     - 
-     - 
-     - extracted array, run T, tt only
+     - 8, 3 and 1 (bits 5 to 3, missed)
+     - 12, 4 and 2 (bits 5 to 3, missed)
+     - 8, 1 and 1 (bits 5 to 3, missed)
+     - 2 (bit 5, missed)
+     - extracted array, run U
    * - window_low_margin
      - at least 0 mV
      - 233.3

@@ -327,10 +327,10 @@ stands on the pending list.
        decision between 20 and 80 % of VDD.
      - high
      - built in part: each comparator regenerates with two steered currents
-       (section 8). Open: the near testbenches read 8 such decisions for
-       bit 5 and 3 for bit 4 at tt, a few nA over the falling transitions
-       (rows near5_midrail_decisions and near4_midrail_decisions; section
-       8, M1 and M2)
+       (section 8). Open: the near testbenches read such decisions a few nA
+       from the transitions of bits 5, 4 and 3, 2 to 12 of them for bit 5
+       at each corner (rows near*_midrail_decisions, run U; section 8, M1
+       and M2)
    * - G3
      - The near bench steps to the nominal transitions, which lie 0.05 to
        0.2 LSB above the real ones, so no comparator is near its trip point.
@@ -648,10 +648,10 @@ added, which the table names where it covers a finding.
        kick from the array's own lines is larger than the reviewer's. A
        Schmitt second inverter, tried on the reviewer's deck at tt, ended the
        chatter only with h of 25 to 31 nA, which leaves no room for mismatch
-       under 1/16 LSB, and is not taken (failure record 36). At tt the near
-       testbenches read D3 rising 1.72 us after a step to 2 nA under its
-       transition, and D5 and D4 resting between the rails a few nA over
-       their falling transitions (run T)
+       under 1/16 LSB, and is not taken (failure record 36). The near
+       testbenches read late edges and decisions resting between the rails a
+       few nA from the transitions of bits 5 to 2 at every corner, and one
+       code 31.7 LSB off at ss_cold (run U; rows near*, on the pending list)
    * - M2
      - A decision can rest between the rails with no disturbance. The sink
        is released only when DH falls, and DH trips at 50 to 61 % of VDD, so

@@ -116,8 +116,8 @@ run S, the worst over the corners or samples that the row names.
 
 The project adds rows of its own for the settling of each conversion, the
 comparison window and the matching budgets of the plan. They are given in the
-following table, from the same run except the near rows, which come from run
-T at tt alone.
+following table, from the same run except the near, flip, hysteresis, line
+and follower rows, which come from run U.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -125,9 +125,15 @@ T at tt alone.
 | convert_midrail_decisions | 0 decisions | 0 at each corner | all | met |
 | convert_gate_settling | at most 0.5 mV | 0.226 mV (ss_hot) | all | met |
 | convert_vbn_spread | at most 0.5 mV | 0.162 mV (ss_cold) | all | met |
-| near5_far_codes to near2_far_codes | 0 codes | 0 at tt (T) | all | met at tt; not run at the other corners yet |
-| near5_late_edges to near2_late_edges | 0 edges | 24 for bit 5 (supply ripple case) and 4 for bit 3 at tt (T) | all | missed at tt |
-| near5_midrail_decisions to near2_midrail_decisions | 0 decisions | 8 for bit 5 and 3 for bit 4 at tt (T) | all | missed at tt |
+| near5_far_codes to near2_far_codes | 0 codes | 1 for bit 5 at ss_cold (63 read for 31.26 LSB) and at ss_hot (ripple case) | all | missed |
+| near5_late_edges to near2_late_edges | 0 edges | 25 to 59 for bit 5 at every corner, and up to 10 for bits 4 to 2 at ss_cold and ss_hot | all | missed |
+| near5_midrail_decisions to near2_midrail_decisions | 0 decisions | 2 to 12 for bit 5 at every corner, and up to 4 for bits 4 and 3 at tt, ss_cold and ss_hot | all | missed |
+| flip_vbl_settled to flip_vg_settled | h/2 less each line's current at node 5, at least 0 nA | -0.06 nA for VBN at ss_cold; 0.48 nA (VG, ss_cold) or more for every other line and corner | all | missed at ss_cold (VBN) |
+| flip_ripple_at_trip | h/2 less the trip's shift under 50 mV at 2 MHz, at least 0 nA | -89 nA (tt) to -145 nA or less (ss_cold, ss_hot) | all | missed; waits for the register's correction |
+| hysteresis_over_band, hysteresis_under_trim_step, hysteresis_resting | h over the open band, under 1/16 LSB, no decision left between 20 and 80 % | 8.5 to 14.3 nA over the band; 9.8 to 16.2 nA; 0 | all | met |
+| hysteresis_over_band_spread, hysteresis_under_trim_step_spread | the same, 40 samples | 8.2 nA least margin (tt); 20.4 nA greatest h (ff_hot) | tt and ff_hot | met |
+| lines_vbl_settled, lines_vbh_settled | at most 1 mV 1.8 us after a 0.24 pC kick | 0.55 mV (VBH, ss_hot) | all | met |
+| vbl_follower_phase_margin, vbh_follower_phase_margin | at least 45 deg | 84 deg or more | all | met |
 | window_low_margin | at least 0 mV | 54.0 mV (ss_hot) | all | met |
 | window_high_margin | at least 0 mV | -45.8 mV (ss_hot); 47.9 to 74.2 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
 | copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.091 to 0.098 % | tt, 40 samples | met |
