@@ -251,7 +251,7 @@ zone. A trip voltage offset from mismatch raises one current and lowers the
 other, so their sum, the hysteresis, changes little with it.
 
 The next table gives the figures of the hysteresis testbench
-(``benches/hysteresis.sp``) at each corner. It ramps the node current at
+(``benches/hysteresis.sp``) at each corner in run U. It ramps the node current at
 1 nA/us with six comparators on one bias generator with its line followers,
 and every node carries 30 fF for the array and its wire. The band is that of
 the same comparator without its feedback currents, and the shift of the
@@ -325,7 +325,8 @@ moved VBL by 0.45 mV and VBH by 0.05 mV at tt, so the feedback currents add
 almost nothing to the line kick.
 
 Over 40 mismatch samples (``benches/hysteresis_mc.sp``, the ramp alone on
-the comparator and its open copy), the figures in the next table were read.
+the comparator and its open copy), the figures in the next table were read
+in run U.
 
 .. list-table::
    :header-rows: 1
@@ -334,18 +335,18 @@ the comparator and its open copy), the figures in the next table were read.
    * - Figure
      - tt
      - ff_hot
-   * - hysteresis h, mean and sigma (nA)
-     - 13.1 and 2.1
-     - 16.2 and 1.9
+   * - hysteresis h, sigma (nA)
+     - 1.89
+     - 1.95
    * - hysteresis h, least and greatest (nA)
-     - 9.5 to 18.3
-     - 12.7 to 22.6
+     - 8.9 to 16.9
+     - 12.1 to 20.4
    * - linear band without feedback, greatest (nA)
-     - 0.87
-     - 2.32
+     - 1.02
+     - 2.29
    * - h less the band, least (nA)
-     - 8.8
-     - 11.0
+     - 8.2
+     - 10.1
 
 4.5 Decisions at the transitions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1091,6 +1092,13 @@ hour, and caught the same three faults.
      - extracted array less its shorted dummies, schematic leaves, register
        co-simulated (extracted kit cells in the power testbench); model;
        routed logic
+   * - U
+     - ``signoff sim signoff/yelquant.toml BENCH --corner C`` for each
+       testbench and corner that the second cuts touch, five to eight runs
+       at a time on 8 cores, with the circuits and testbenches of the
+       bounded-decisions change as it landed
+     - the same as S, with the regenerating comparators, the clamp line
+       followers and the input cascode's own line
    * - T
      - ``signoff sim signoff/yelquant.toml nearK --corner tt --samples 0``
        for K = 5, 4, 3 and 2 on 6f533ca, each on one core, two at a time

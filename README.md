@@ -83,6 +83,7 @@ built yet, are listed in `signoff/pending` with their reasons.
 | Run | Command | Netlist |
 |---|---|---|
 | S | `bash .ci/run` on a clean clone of 8e40f20 with `../shared` beside it, an empty HOME and CI=true | extracted array less its shorted dummies; register co-simulated; model; routed logic |
+| U | `signoff sim signoff/yelquant.toml BENCH --corner C` for each testbench and corner that the second cuts touch, five to eight runs at a time on 8 cores, with the circuits and testbenches of the bounded-decisions change as it landed | the same as S, with the regenerating comparators, the clamp line followers and the input cascode's own line |
 | T | `signoff sim signoff/yelquant.toml nearK --corner tt --samples 0` for K = 5, 4, 3 and 2 on 6f533ca, each on one core, two at a time | the same as S |
 | R | `bash .ci/run` on a clean clone of cae5d0b, the same way | the same, with the trim DAC's halves all 1.2/18 |
 | N | `bash .ci/run` on a clean clone of 97cae3b, the same way | extracted array; register as extracted kit cells; model; routed logic |
