@@ -1141,15 +1141,17 @@ with its reason, and CI prints that list.
    * - window_high_margin
      - -45.8 mV at ss_hot against 0 mV. The high clamp sits above the copy cascode's edge at 1.62 V and 125 C. Three attempts are in the design failures record, and every code is still read at ss_hot.
    * - trim0_step to trim5_step
-     - the largest step is 0.066 to 0.071 LSB against 1/16 LSB over the 40 samples of run S, after the lower bits were widened for the body effect of their stacks (0.074 to 0.089 LSB before). The limit equals the specification's nominal step, so the spread between the bits puts some step over it (failure record 34).
+     - the largest step is 0.065 to 0.069 LSB against 1/16 LSB over the 40 samples of run U, after the lower bits were widened for the body effect of their stacks (0.074 to 0.089 LSB before). The limit equals the specification's nominal step, so the spread between the bits puts some step over it (failure record 34).
    * - ci_wall_time
      - CI took 40 minutes in run R and 39 minutes in run S, within the 45 that it must never pass but over the 30 that it aims at (section 12 and failure record 28).
-   * - review findings G1 to G5 and H1 to H5
-     - the quiet shared lines, the regenerating comparator and the calibration that sees the conversion thresholds are not built (design review, section 5).
-   * - near5_late_edges, near3_late_edges, near5_midrail_decisions and near4_midrail_decisions
-     - at tt the supply ripple case of bit 5 gives 24 late edges, a step of bit 3 gives 4, and the falling decisions of bits 5 and 4 rest near 60 % of VDD at 11 latch edges (section 4.5). The near rows are not run at ss_cold, ss_hot or ff_hot yet.
+   * - review findings G1 to G5, H3 to H5 and M1 to M6
+     - the quiet lines and the regenerating comparator are built, but a decision still chatters after a flip, can rest between the rails, and follows supply ripple near its transition; the calibration that sees the conversion thresholds is not built (design review, sections 5 and 8).
+   * - near rows (far codes, late edges, decisions between the rails)
+     - every bit misses a near row at some corner, and bit 5 at every corner: supply ripple takes D5 across the latch edges, and decisions rest between the rails a few nA from the transitions (section 4.5).
+   * - flip_vbn_settled and flip_ripple_at_trip
+     - VBN moves node 5 by 0.06 nA more than h/2 1.8 us after a flip at ss_cold, and under 50 mV at 2 MHz D5 rises 95 to over 150 nA under its transition, which waits for the register's correction (section 4.6).
    * - register_sparkle_codes
-     - an input a few nA from a major transition can latch 63 for 31 or 32. The bound on each comparator's decision time and the register's correction are not built.
+     - an input a few nA from a major transition can latch 63 for 31 or 32, as at ss_cold 20 nA under the falling bit 5 transition. The register's correction is not built.
    * - codes_1msps (stretch)
      - not run in CI; 1 wrong code at ss_hot and at ff_hot on the merged schematic.
    * - crossing_ff_hot_low_convert

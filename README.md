@@ -40,7 +40,7 @@ IIN ──[CAL switch]──┬── input_mirror ── copy k (x6) ──► 
                     │   follower-driven gate,  │                    fixed + bias + steered weights
                     │   six cascoded copies    │               ◄── trim_dac k (TRIM k)
                     └◄─ injection units        ▼
-IREF ─► reference units ─ VBN ─► bias_gen    comparator k (clamps, two inverters, DB buffer) ─► D k, DB k
+IREF ─► reference units ─ VBN ─► bias_gen    comparator k (clamps, steered feedback, two inverters) ─► D k, DB k
                                               D k, DB k ─► steering of nodes 0 .. k-1
                                               D[5:0] ─► output register ─► CODE[5:0]
                                               calibration engine ─► TRIM, INJ, CAL, CAL_DONE
