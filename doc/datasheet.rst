@@ -20,7 +20,9 @@ latches it 1.8 us after each input step. The comparators follow the threshold
 comparison and current transmission operations of the threshold-controllable
 technique (Hang, Ren and Wu, Design of Current-Mode CMOS Quaternary Circuits
 Based on Threshold-Controllable Technique, sections 2 and 3.1), extended from
-two bits to six.
+two bits to six. Each comparator regenerates through two small feedback
+currents that its own decision steers, with a hysteresis of 10 to 16 nA, and
+its clamp lines are driven by unity-gain followers.
 
 At start-up a calibration engine isolates IIN, injects (2^k - 0.5) LSB from
 spare array units into the input mirror for each comparator k in turn, and
