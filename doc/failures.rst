@@ -822,3 +822,18 @@ of the comparator's hysteresis, which the deck reads from the feedback
 currents on its ramp. At ff_hot the deck still stops on its drift check, with node 5
 moving 5.65 nA at the end of one trim state (``--corner ff_hot``); the model
 rows are judged at tt only.
+
+37. Matching rows over their limits on a new set of draws
+---------------------------------------------------------
+
+The input cascode's own line added four devices to the bias generator, which
+comes first in the mismatch testbenches, so every later device took another
+mismatch draw and the 40 samples at tt became a new set. On it the copy 0
+gain spread read 0.122 % against 0.1 % (``signoff sim signoff/yelquant.toml
+mc_mirror --corner tt``) and the bit 5 unit spread at node 1 read 0.648 %
+against 0.6 % (``mc_array``), where run S had read at most 0.098 % and 0.57 %.
+The same mirror testbench with another seed (``--seed 2``) read 0.079 % for
+copy 0 and at most 0.098 % for any copy, so the rows sit within the spread
+of a sigma taken from 40 samples, about 11 %, of their limits. No device was
+changed for them. Holding them on every draw needs more area in the copies
+and the bit 5 units, or a limit stated as a bound on the true sigma.
