@@ -836,4 +836,4 @@ The same mirror testbench with another seed (``--seed 2``) read 0.079 % for
 copy 0 and at most 0.098 % for any copy, so the rows sit within the spread
 of a sigma taken from 40 samples, about 11 %, of their limits. No device was
 changed for them. Holding them on every draw needs more area in the copies
-and the bit 5 units, or a limit stated as a bound on the true sigma.
+and the bit 5 units.
