@@ -137,8 +137,8 @@ and follower rows, which come from run U.
 | vbl_follower_phase_margin, vbh_follower_phase_margin | at least 45 deg | 84 deg or more | all | met |
 | window_low_margin | at least 0 mV | 54.0 mV (ss_hot) | all | met |
 | window_high_margin | at least 0 mV | -45.8 mV (ss_hot); 47.9 to 74.2 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
-| copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.091 to 0.098 % | tt, 40 samples | met |
-| weight5_node0 to node4_unit_spread | sigma at most 0.6 % | 0.43 to 0.57 % (0.47 % at node 0) | tt, 40 samples | met |
+| copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.122 % (copy 0); 0.068 to 0.090 % for the others (U) | tt, 40 samples | missed for copy 0 on the new draws (failure record 37) |
+| weight5_node0 to node4_unit_spread | sigma at most 0.6 % | 0.648 % (node 1); 0.36 to 0.57 % at the others (U) | tt, 40 samples | missed at node 1 on the new draws (failure record 37) |
 | dnl_calibrated_typical | within 0.5 LSB | 0.006 LSB | tt, no mismatch | met |
 | trip0_trimmable to trip5_trimmable | -7/16 to +8/16 LSB | -0.216 to +0.126 LSB | tt, 40 samples | met |
 | trim0_step to trim5_step | at most 1/16 LSB | 0.071 LSB (trim 5) | tt, 40 samples | missed; one attempt in failure record 34 |
