@@ -1094,6 +1094,10 @@ hour, and caught the same three faults.
      - extracted array less its shorted dummies, schematic leaves, register
        co-simulated (extracted kit cells in the power testbench); model;
        routed logic
+   * - V
+     - ``bash .ci/run`` on a clean clone of 49530b3 with ``../shared``
+       beside it, an empty HOME and CI=true
+     - the same as U
    * - U
      - ``signoff sim signoff/yelquant.toml BENCH --corner C`` for each
        testbench and corner that the second cuts touch, five to eight runs

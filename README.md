@@ -83,6 +83,7 @@ built yet, are listed in `signoff/pending` with their reasons.
 | Run | Command | Netlist |
 |---|---|---|
 | S | `bash .ci/run` on a clean clone of 8e40f20 with `../shared` beside it, an empty HOME and CI=true | extracted array less its shorted dummies; register co-simulated; model; routed logic |
+| V | `bash .ci/run` on a clean clone of 49530b3 with `../shared` beside it, an empty HOME and CI=true | the same as U |
 | U | `signoff sim signoff/yelquant.toml BENCH --corner C` for each testbench and corner that the second cuts touch, five to eight runs at a time on 8 cores, with the circuits and testbenches of the bounded-decisions change as it landed | the same as S, with the regenerating comparators, the clamp line followers and the input cascode's own line |
 | T | `signoff sim signoff/yelquant.toml nearK --corner tt --samples 0` for K = 5, 4, 3 and 2 on 6f533ca, each on one core, two at a time | the same as S |
 | R | `bash .ci/run` on a clean clone of cae5d0b, the same way | the same, with the trim DAC's halves all 1.2/18 |
@@ -92,22 +93,22 @@ built yet, are listed in `signoff/pending` with their reasons.
 | M | the convert decks run by ngspice with each unit group of the array merged into one multiplied device, while the design was tuned | merged schematic |
 
 The next table lists every row of the specification with its figure from
-run S, the worst over the corners or samples that the row names.
+run V, the worst over the corners or samples that the row names.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | codes_typical | 0 wrong codes | 0 | tt | met |
 | codes_all_corners | 0 wrong codes | 0 at each corner | all | met |
-| supply_power | at most 600 uW | 585.8 uW | tt | met |
+| supply_power | at most 600 uW | 596.3 uW | tt | met |
 | supply_ripple | at most 1 LSB | 0 LSB | tt | met |
-| fullscale_gain | within 4 % | -0.126 % (ss_cold) to -0.072 % (ff_hot) | all | met |
-| loop_phase_margin | at least 45 deg | 55.9 deg (ff_hot, 32 uA) | all, 0.5 and 32 uA | met |
+| fullscale_gain | within 4 % | -0.107 % (tt) to -0.039 % | all | met |
+| loop_phase_margin | at least 45 deg | 56.2 deg (ff_hot, 32 uA) | all, 0.5 and 32 uA | met |
 | startup | 0 wrong codes | 0 at each corner | all | met |
 | codes_1msps (stretch) | 0 wrong codes | not run in CI; 0 at tt and ss_cold, 1 at ss_hot and ff_hot (M) | all | missed |
-| dnl_calibrated | within 0.5 LSB | 0.269 LSB (sample 20) | tt, 40 samples | met |
-| inl_calibrated | within 0.75 LSB | 0.259 LSB (sample 6) | tt, 40 samples | met |
-| dnl_uncalibrated (stretch) | within 0.5 LSB | 0.326 LSB (sample 6) | tt, 40 samples | met |
-| model_agreement | at most 0.2 LSB rms | 0.027 LSB | tt | met |
+| dnl_calibrated | within 0.5 LSB | 0.341 LSB (sample 11) | tt, 40 samples | met |
+| inl_calibrated | within 0.75 LSB | 0.334 LSB (sample 11) | tt, 40 samples | met |
+| dnl_uncalibrated (stretch) | within 0.5 LSB | 0.418 LSB (sample 37) | tt, 40 samples | met |
+| model_agreement | at most 0.2 LSB rms | 0.036 LSB | tt | met |
 | calibration_cycles | at most 128 cycles | 120 cycles | none | met |
 | logic_failures | 0 failed checks | 0 | none | met |
 | reset_unknowns | 0 unknown outputs | 0 | none | met |
@@ -117,39 +118,40 @@ run S, the worst over the corners or samples that the row names.
 
 The project adds rows of its own for the settling of each conversion, the
 comparison window and the matching budgets of the plan. They are given in the
-following table, from the same run except the near, flip, hysteresis, line
-and follower rows, which come from run U.
+following table, from the same run. The near counts differ by a few between
+runs U and V of the same netlists, because their inputs lie within
+nanoamperes of the trips; the table gives run V.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | convert_late_edges | 0 edges | 0 at each corner | all | met |
 | convert_midrail_decisions | 0 decisions | 0 at each corner | all | met |
-| convert_gate_settling | at most 0.5 mV | 0.226 mV (ss_hot) | all | met |
-| convert_vbn_spread | at most 0.5 mV | 0.162 mV (ss_cold) | all | met |
-| near5_far_codes to near2_far_codes | 0 codes | 1 for bit 5 at ss_cold (63 read for 31.26 LSB) and at ss_hot (ripple case) | all | missed |
-| near5_late_edges to near2_late_edges | 0 edges | 25 to 59 for bit 5 at every corner, and up to 10 for bits 4 to 2 at ss_cold and ss_hot | all | missed |
-| near5_midrail_decisions to near2_midrail_decisions | 0 decisions | 2 to 12 for bit 5 at every corner, and up to 4 for bits 4 and 3 at tt, ss_cold and ss_hot | all | missed |
-| flip_vbl_settled to flip_vg_settled | h/2 less each line's current at node 5, at least 0 nA | -0.06 nA for VBN at ss_cold; 0.48 nA (VG, ss_cold) or more for every other line and corner | all | missed at ss_cold (VBN) |
+| convert_gate_settling | at most 0.5 mV | 0.230 mV (ss_hot) | all | met |
+| convert_vbn_spread | at most 0.5 mV | 0.158 mV (ss_cold) | all | met |
+| near5_far_codes to near2_far_codes | 0 codes | 1 for bit 5 at ss_hot (ripple case); run U also read 63 for 31.26 LSB at ss_cold | all | missed |
+| near5_late_edges to near2_late_edges | 0 edges | 24 to 45 for bit 5 at every corner, and 3 to 7 for bits 4 to 2 at tt, ss_cold and ss_hot | all | missed |
+| near5_midrail_decisions to near2_midrail_decisions | 0 decisions | 3 to 11 for bit 5 at every corner, and 1 to 5 for bits 4 and 3 at tt, ss_cold and ss_hot | all | missed |
+| flip_vbl_settled to flip_vg_settled | h/2 less each line's current at node 5, at least 0 nA | -0.05 nA for VBN at ss_cold; 0.48 nA (VG, ss_cold) or more for every other line and corner | all | missed at ss_cold (VBN) |
 | flip_ripple_at_trip | h/2 less the trip's shift under 50 mV at 2 MHz, at least 0 nA | -89 nA (tt) to -145 nA or less (ss_cold, ss_hot) | all | missed; waits for the register's correction |
 | hysteresis_over_band, hysteresis_under_trim_step, hysteresis_resting | h over the open band, under 1/16 LSB, no decision left between 20 and 80 % | 8.5 to 14.3 nA over the band; 9.8 to 16.2 nA; 0 | all | met |
 | hysteresis_over_band_spread, hysteresis_under_trim_step_spread | the same, 40 samples | 8.2 nA least margin (tt); 20.4 nA greatest h (ff_hot) | tt and ff_hot | met |
 | lines_vbl_settled, lines_vbh_settled | at most 1 mV 1.8 us after a 0.24 pC kick | 0.55 mV (VBH, ss_hot) | all | met |
 | vbl_follower_phase_margin, vbh_follower_phase_margin | at least 45 deg | 84 deg or more | all | met |
-| window_low_margin | at least 0 mV | 54.0 mV (ss_hot) | all | met |
-| window_high_margin | at least 0 mV | -45.8 mV (ss_hot); 47.9 to 74.2 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
-| copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.122 % (copy 0); 0.068 to 0.090 % for the others (U) | tt, 40 samples | missed for copy 0 on the new draws (failure record 37) |
-| weight5_node0 to node4_unit_spread | sigma at most 0.6 % | 0.648 % (node 1); 0.36 to 0.57 % at the others (U) | tt, 40 samples | missed at node 1 on the new draws (failure record 37) |
+| window_low_margin | at least 0 mV | 52.7 mV (ss_hot) | all | met |
+| window_high_margin | at least 0 mV | -45.1 mV (ss_hot); up to 74.0 mV at the other corners | all | missed at ss_hot; three attempts in the failure record |
+| copy0_gain_spread to copy5_gain_spread | sigma at most 0.1 % | 0.122 % (copy 0); 0.068 to 0.090 % for the others | tt, 40 samples | missed for copy 0 on the new draws (failure record 37) |
+| weight5_node0 to node4_unit_spread | sigma at most 0.6 % | 0.648 % (node 1); 0.36 to 0.57 % at the others | tt, 40 samples | missed at node 1 on the new draws (failure record 37) |
 | dnl_calibrated_typical | within 0.5 LSB | 0.006 LSB | tt, no mismatch | met |
-| trip0_trimmable to trip5_trimmable | -7/16 to +8/16 LSB | -0.216 to +0.126 LSB | tt, 40 samples | met |
-| trim0_step to trim5_step | at most 1/16 LSB | 0.071 LSB (trim 5) | tt, 40 samples | missed; one attempt in failure record 34 |
+| trip0_trimmable to trip5_trimmable | -7/16 to +8/16 LSB | -0.216 to +0.150 LSB | tt, 40 samples | met |
+| trim0_step to trim5_step | at most 1/16 LSB | 0.069 LSB (trim 0) | tt, 40 samples | missed; one attempt in failure record 34 |
 
 In runs K and L at tt the converter calibrated itself on transistors and then
 read every integer input as its code (datasheet, section 7); neither was run at
 ss_cold.
 
-In run S the array's own configuration passed DRC, LVS and its span row, and
+In run V the array's own configuration passed DRC, LVS and its span row, and
 its planted fault (a drain via shifted in the array layout) made LVS fail.
-The converter's three planted faults were caught in run S. Swapped gates of
+The converter's three planted faults were caught in run V. Swapped gates of
 one steering pair read the mid-scale code 16 LSB off on the ripple row
 (limit 1 LSB). A calibration search that keeps a trial bit where D is low
 gave 84600 failed checks in the logic bench. A bit 5 weight group at node 0
@@ -182,7 +184,10 @@ run N: 2226 s for the rows of `signoff/yelquant.toml`, 81 s
 for its three planted faults, and the rest for the build, the tests and the
 array's own configuration. Failure record 28 gives the three attempts and the
 time of every testbench in run R. Run S took 2336 s, with other work on up to
-four of the cores for about its first half hour.
+four of the cores for about its first half hour. Run V took 3525 s (59
+minutes), over the 45 minutes, because the four near testbenches that find
+the real transitions took 10493 s of the rows' work against 3120 s for the
+old one (listed as ci_wall_time).
 
 Further targets run outside CI. `make logic-bench` runs the logic bench alone
 in about two seconds, and `make flow` runs the stock OpenROAD flow in about
