@@ -607,7 +607,7 @@ section 8, M1 and M3) and on the pending list.
 Every row of the specification and every row of the project's own is judged
 by ``signoff run signoff/yelquant.toml`` in CI. The next table gives each
 row's limit and its worst figure over the corners that the row names, from
-the clean-clone CI run S (section 12). Transistor figures simulate the drawn
+the clean-clone CI run V (section 12). Transistor figures simulate the drawn
 threshold array from its extracted capacitance, less its shorted dummies, with the other analog leaves
 as schematics with junction areas and estimated wire loads. The register runs
 in Icarus from its gate netlist through ngspice's ``d_cosim``, with its pin
@@ -646,10 +646,10 @@ does not name.
      - extracted array
    * - supply_power
      - at most 600 uW
-     - 585.8
-     - 
-     - 
-     - 
+     - 596.3
+     -
+     -
+     -
      - extracted array
    * - supply_ripple
      - at most 1 LSB
@@ -660,24 +660,24 @@ does not name.
      - extracted array
    * - fullscale_gain
      - within 4 %
-     - -0.124
-     - -0.126
+     - -0.107
+     - -0.060
+     - -0.039
      - -0.089
-     - -0.072
      - extracted array
    * - loop_phase_margin, 0.5 uA
      - at least 45 deg
-     - 74.1
-     - 77.6
-     - 79.6
+     - 74.2
+     - 77.7
+     - 79.7
      - 71.9
      - schematic, array extracted
    * - loop_phase_margin, 32 uA
      - at least 45 deg
-     - 62.9
-     - 65.1
-     - 68.3
-     - 55.9
+     - 63.3
+     - 65.8
+     - 69.0
+     - 56.2
      - schematic, array extracted
    * - startup
      - 0 wrong codes
@@ -695,31 +695,31 @@ does not name.
      - merged schematic, not run in CI
    * - dnl_calibrated
      - within 0.5 LSB
-     - 0.269
-     - 
-     - 
-     - 
+     - 0.341
+     -
+     -
+     -
      - model, 40 samples
    * - inl_calibrated
      - within 0.75 LSB
-     - 0.259
-     - 
-     - 
-     - 
+     - 0.334
+     -
+     -
+     -
      - model, 40 samples
    * - dnl_uncalibrated (stretch)
      - within 0.5 LSB
-     - 0.326
-     - 
-     - 
-     - 
+     - 0.418
+     -
+     -
+     -
      - model, 40 samples
    * - model_agreement
      - at most 0.2 LSB rms
-     - 0.027
-     - 
-     - 
-     - 
+     - 0.036
+     -
+     -
+     -
      - model against extracted array
    * - calibration_cycles
      - at most 128
@@ -799,72 +799,72 @@ the residual after the search stays within its budget of 1/32 LSB.
    * - convert_gate_settling
      - at most 0.5 mV
      - 0.011
-     - 0.029
-     - 0.225
-     - 0.015
+     - 0.024
+     - 0.230
+     - 0.016
      - extracted array
    * - convert_vbn_spread
      - at most 0.5 mV
-     - 0.149
-     - 0.162
-     - 0.136
-     - 0.156
+     - 0.148
+     - 0.158
+     - 0.131
+     - 0.153
      - extracted array
    * - near5 to near2_far_codes
      - 0 codes
      - 0
-     - 1 (bit 5, missed)
+     - 0
      - 1 (bit 5, missed)
      - 0
-     - extracted array, run U
+     - extracted array
    * - near5 to near2_late_edges
      - 0 edges
-     - 25 (bit 5, missed)
-     - 59, 10, 4 and 3 (bits 5 to 2, missed)
-     - 45, 4 and 3 (bits 5, 4 and 2, missed)
-     - 34 (bit 5, missed)
-     - extracted array, run U
+     - 29 and 5 (bits 5 and 4, missed)
+     - 38, 7 and 3 (bits 5, 3 and 2, missed)
+     - 45 and 3 (bits 5 and 2, missed)
+     - 24 (bit 5, missed)
+     - extracted array
    * - near5 to near2_midrail_decisions
      - 0 decisions
-     - 8, 3 and 1 (bits 5 to 3, missed)
-     - 12, 4 and 2 (bits 5 to 3, missed)
+     - 9, 2 and 1 (bits 5 to 3, missed)
+     - 11, 5 and 2 (bits 5 to 3, missed)
      - 8, 1 and 1 (bits 5 to 3, missed)
-     - 2 (bit 5, missed)
-     - extracted array, run U
+     - 3 (bit 5, missed)
+     - extracted array
    * - window_low_margin
      - at least 0 mV
-     - 233.3
-     - 152.2
-     - 54.0
-     - 255.0
+     - 231.8
+     - 147.9
+     - 52.7
+     - 256.8
      - extracted array
    * - window_high_margin
      - at least 0 mV
-     - 74.2
-     - 47.9
-     - -45.8 (missed)
-     - 51.9
+     - 74.0
+     - 43.4
+     - -45.1 (missed)
+     - 55.0
      - extracted array
    * - copy0 to copy5_gain_spread
      - sigma at most 0.1 %
-     - 0.091 to 0.098
-     - 
-     - 
-     - 
+     - 0.068 to 0.122 (copy 0 missed)
+     -
+     -
+     -
      - schematic, 40 samples
    * - weight5_node1 to node4_unit_spread
      - sigma at most 0.6 %
-     - 0.43 to 0.57
-     - 
-     - 
-     - 
+     - 0.36 to 0.65 (node 1 missed)
+     -
+     -
+     -
      - extracted array, 40 samples
    * - weight5_node0_unit_spread
      - sigma at most 0.6 %
-     - 0.47
-     - 
-     - 
-     - 
+     - 0.46
+     -
+     -
+     -
      - extracted array, 40 samples
    * - dnl_calibrated_typical
      - within 0.5 LSB
@@ -875,17 +875,17 @@ the residual after the search stays within its budget of 1/32 LSB.
      - model, no mismatch
    * - trip0 to trip5_trimmable
      - -7/16 to +8/16 LSB
-     - -0.216 to +0.126
-     - 
-     - 
-     - 
+     - -0.216 to +0.150
+     -
+     -
+     -
      - model, 40 samples
    * - trim0 to trim5_step
      - at most 1/16 LSB
-     - 0.071 (missed)
-     - 
-     - 
-     - 
+     - 0.069 (missed)
+     -
+     -
+     -
      - model, 40 samples
 
 6. Linearity
@@ -906,7 +906,14 @@ runs in Icarus with the calibration logic, once with the trims at mid-code
 and once calibrated, and reads its 63 transitions from a sweep in steps of
 1/1000 LSB. INL is taken after endpoint offset and gain correction.
 
-The next table gives the worst figures of the 40 fixed-seed samples of run S.
+The model deck holds every decision low while the nodes are held, so each
+trip that it reads is the rising one, and the model places its trip half the
+comparator's hysteresis lower, with the hysteresis read from the two feedback
+currents on the deck's ramp. Each comparator in the model is a Schmitt
+trigger, and the sweep runs up and then down, so every figure below is the
+worse of the two directions.
+
+The next table gives the worst figures of the 40 fixed-seed samples of run V.
 
 .. list-table::
    :header-rows: 1
@@ -919,37 +926,39 @@ The next table gives the worst figures of the 40 fixed-seed samples of run S.
      - Row
    * - DNL after calibration
      - within 0.5 LSB
-     - 0.269 (sample 20)
-     - 0.047
+     - 0.341 (sample 11)
+     - 0.063
      - dnl_calibrated, met
    * - INL after calibration
      - within 0.75 LSB
-     - 0.259 (sample 6)
-     - 0.040
+     - 0.334 (sample 11)
+     - 0.047
      - inl_calibrated, met
    * - DNL before calibration
      - within 0.5 LSB
-     - 0.326 (sample 6)
+     - 0.418 (sample 37)
      - 0.073
      - dnl_uncalibrated (stretch), met
    * - INL before calibration
      - none
-     - 0.323
-     - 0.055
+     - 0.407
+     - 0.069
      - printed only
 
-In run N, with the units of 1/15 halves and the two block decks of before,
-the same rows read 0.283, 0.286 and 0.471 LSB. In the clean-clone CI run of
+In run S, before the comparators regenerated, the same rows read 0.269, 0.259
+and 0.326 LSB, so the hysteresis in the search and in the sweep adds about
+0.07 LSB. In run N, with the units of 1/15 halves and the two block decks of
+before, they read 0.283, 0.286 and 0.471 LSB. In the clean-clone CI run of
 05d405d, with the array's dummies still in its netlist and so with other
 mismatch draws, they read 0.359, 0.342 and 0.615 LSB, the last over its
 stretch limit at sample 20, which was not traced (failure record 33).
 
-The model's transitions agree with those of the transistor core at tt within
-0.027 LSB rms (row model_agreement, run S). The core's transitions are read
-from slow input ramps around each of the model's transitions, on the
-extracted array. In run S the core's major transitions at 15.5 and 31.5 LSB
-came 0.011 and 0.179 LSB earlier (0.146 and 0.129 LSB in run R, on the same
-core but for the trim DAC's off bits) than the model's, an effect that the
+The model's rising transitions agree with those of the transistor core at tt
+within 0.036 LSB rms (row model_agreement, run V). The core's transitions are
+read from slow input ramps around each of the model's transitions, on the
+extracted array. The largest single difference is 0.250 LSB at transition 32
+in run V, and in run S the core's major transitions at 15.5 and 31.5 LSB
+came 0.011 and 0.179 LSB earlier than the model's, an effect that the
 model's static parameters do not capture (finding G4 of the design review).
 
 7. Calibration on transistors
@@ -1079,7 +1088,12 @@ pass but over the 30 that it aims at: 2226 s for the rows and 81 s for the
 three planted faults, each of which was caught. Failure record 28 gives each
 testbench's run time in it. Run S, on the trim DAC of failure record 34, took
 2336 s with other work on up to four of the cores for about its first half
-hour, and caught the same three faults.
+hour, and caught the same three faults. Run V took 3525 s (59 minutes), over
+the 45 minutes: 3362 s for the rows and 90 s for the three planted faults,
+each caught. Its four near testbenches took 10493 s of the rows' work, 698 to
+1005 s a run for bit 5, against 3120 s for the old near testbench in run R.
+The near counts of runs U and V differ by a few on the same netlists,
+because those inputs lie within nanoamperes of the trips.
 
 .. list-table::
    :header-rows: 1
@@ -1149,7 +1163,7 @@ with its reason, and CI prints that list.
    * - trim0_step to trim5_step
      - the largest step is 0.065 to 0.069 LSB against 1/16 LSB over the 40 samples of run U, after the lower bits were widened for the body effect of their stacks (0.074 to 0.089 LSB before). The limit equals the specification's nominal step, so the spread between the bits puts some step over it (failure record 34).
    * - ci_wall_time
-     - CI took 40 minutes in run R and 39 minutes in run S, within the 45 that it must never pass but over the 30 that it aims at (section 12 and failure record 28).
+     - CI took 59 minutes in run V, over the 45 that it must not pass and the 30 that it aims at, because of the four near testbenches (section 12 and failure record 28).
    * - review findings G1 to G5, H3 to H5 and M1 to M6
      - the quiet lines and the regenerating comparator are built, but a decision still chatters after a flip, can rest between the rails, and follows supply ripple near its transition; the calibration that sees the conversion thresholds is not built (design review, sections 5 and 8).
    * - near rows (far codes, late edges, decisions between the rails)
