@@ -598,6 +598,14 @@ benches print. Eight runs share the eight cores for most of the rows.
    * - swapped_steering
      - 80
 
+
+The near testbenches that find the real transitions (design review, G3)
+took CI over the 45 minutes again: the clean-clone run V took 3525 s, 3362 s
+of it for the rows, and the four near testbenches took 10493 s of the rows'
+work, 698 to 1005 s a run for bit 5, against 3120 s for the old near
+testbench in run R. Nearly all of a near run is its stepped run, at about
+7 s of analysis per simulated microsecond. Nothing has been cut for it yet.
+
 29. Co-simulated register read undefined codes
 ----------------------------------------------
 
