@@ -598,7 +598,6 @@ benches print. Eight runs share the eight cores for most of the rows.
    * - swapped_steering
      - 80
 
-
 The near testbenches that find the real transitions (design review, G3)
 took CI over the 45 minutes again: the clean-clone run V took 3525 s, 3362 s
 of it for the rows, and the four near testbenches took 10493 s of the rows'
