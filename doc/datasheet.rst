@@ -21,7 +21,8 @@ comparison and current transmission operations of the threshold-controllable
 technique (Hang, Ren and Wu, Design of Current-Mode CMOS Quaternary Circuits
 Based on Threshold-Controllable Technique, sections 2 and 3.1), extended from
 two bits to six. Each comparator regenerates through two small feedback
-currents that its own decision steers, with a hysteresis of 10 to 16 nA, and
+currents that its own decision steers, with a hysteresis of 10 to 16 nA
+(hysteresis testbench, run U, schematic netlists), and
 its clamp lines are driven by unity-gain followers.
 
 At start-up a calibration engine isolates IIN, injects (2^k - 0.5) LSB from
@@ -238,9 +239,10 @@ Each comparison node is held between two subthreshold clamps whose gates are
 the shared lines VBL and VBH, and it drives two inverters in series. The
 second inverter has 0.5 um devices, which narrow the linear band of the
 decision to 0.7 nA at tt and 2.0 nA at ff_hot but move the trip up by 5 to
-8 nA against the comparator with 0.15 um devices.
+8 nA against the comparator with 0.15 um devices (hysteresis testbench, run
+U, schematic netlists).
 
-Hysteresis comes from two feedback currents of about 7 nA each at tt, taken
+Hysteresis comes from two feedback currents of about 7 nA each at tt (run U), taken
 from VBL and VBH by small copies of the two clamps. A pair of switches steers
 the source current into the node while D is high, and another steers the
 sink current out of the node while D is low. Each current goes to a dump
@@ -253,7 +255,8 @@ zone. A trip voltage offset from mismatch raises one current and lowers the
 other, so their sum, the hysteresis, changes little with it.
 
 The next table gives the figures of the hysteresis testbench
-(``benches/hysteresis.sp``) at each corner in run U. It ramps the node current at
+(``benches/hysteresis.sp``) at each corner in run U, on the schematic
+netlists of the comparator and the bias generator. It ramps the node current at
 1 nA/us with six comparators on one bias generator with its line followers,
 and every node carries 30 fF for the array and its wire. The band is that of
 the same comparator without its feedback currents, and the shift of the
@@ -323,7 +326,7 @@ two turning points of the input current against the node voltage.
      - 49.1 and 49.4
 
 With the comparator without feedback in the same place, one 0.5 LSB flip
-moved VBL by 0.45 mV and VBH by 0.05 mV at tt, so the feedback currents add
+moved VBL by 0.45 mV and VBH by 0.05 mV at tt in the same run, so the feedback currents add
 almost nothing to the line kick.
 
 Over 40 mismatch samples (``benches/hysteresis_mc.sp``, the ramp alone on
@@ -368,7 +371,8 @@ and down through the falling one at 500 kS/s, crossing each midway between
 two latch edges. Bit 5 adds a case 0.1 LSB under its rising transition with
 50 mV at 2 MHz on the supply, latched at four phases of the ripple.
 
-The next table gives the figures of run U at each corner. At tt the four
+The next table gives the figures of run U at each corner, on the extracted
+array. At tt the four
 testbenches took 737, 606, 561 and 464 s on one core beside one other run
 (run T, ``signoff sim`` on 6f533ca), nearly all of it in the stepped run.
 
@@ -488,8 +492,8 @@ hysteresis. Every bit misses a row at some corner. For bit 5 at tt and
 ss_hot most late edges lie in the ripple case, where the ripple takes D5
 and every lower decision across the latch edges, and D5 rests between the
 rails at the latch edge after most steps from 63 to a few nA either side of
-its falling transition. At ss_cold the step from 63 to 20 nA under the
-falling bit 5 transition read a code 31.7 LSB off, the sparkle code of case
+its falling transition. At ss_cold in run U the step from 63 to 20 nA under
+the falling bit 5 transition read a code 31.7 LSB off, the sparkle code of case
 C1. These stand as open findings (design review, section 8) and on the
 pending list.
 
@@ -593,8 +597,8 @@ node 5 only through VBL and VBH.
      - 150 or more
      - 109.4
 
-Every line lies within h/2 at 1.8 us except VBN at ss_cold, 2.73 nA against
-2.67 nA. At 0.2 us, when the lower bits are still deciding, VCN and VG each
+In run U every line lies within h/2 at 1.8 us except VBN at ss_cold, 2.73 nA
+against 2.67 nA (2.72 nA in run V). At 0.2 us, when the lower bits are still deciding, VCN and VG each
 move node 5 by tens of nA against the decision and VBN by as much in its
 favour, several times h. Under supply ripple D5 rises 95 to over 150 nA
 under its transition, against h/2 of 2.7 to 7.2 nA, so the hysteresis cannot

@@ -321,7 +321,8 @@ stands on the pending list.
        testbench prints each shared line's excursion 0.2 and 1.8 us after a
        D5 flip as the current that it moves at node 5, with a row for each
        line at 1.8 us. Open: 0.2 us after the flip VCN still moves node 5 by
-       86 nA against the decision at tt (section 8, M1)
+       86 nA against the decision at tt (flip testbench, run U, extracted
+       array; section 8, M1)
    * - G2
      - Without regeneration, 17 of 85 latch edges in slow ramps at tt saw a
        decision between 20 and 80 % of VDD.
@@ -329,8 +330,8 @@ stands on the pending list.
      - built in part: each comparator regenerates with two steered currents
        (section 8). Open: the near testbenches read such decisions a few nA
        from the transitions of bits 5, 4 and 3, 2 to 12 of them for bit 5
-       at each corner (rows near*_midrail_decisions, run U; section 8, M1
-       and M2)
+       at each corner (rows near*_midrail_decisions, run U, extracted
+       array; section 8, M1 and M2)
    * - G3
      - The near bench steps to the nominal transitions, which lie 0.05 to
        0.2 LSB above the real ones, so no comparator is near its trip point.
@@ -375,15 +376,17 @@ stands on the pending list.
      - high
      - built: one follower of 2 uA on each of VBL and VBH (section 6 and
        8), which add 3.7 to 4.0 uA; the power testbench reads 596.3 uW at
-       tt, and the lines settle within 1 mV 36 to 45 us after power-up, as
-       the reviewer of section 8 measured
+       tt (run V, extracted array), and the lines settle within 1 mV 36 to
+       45 us after power-up, as the reviewer of section 8 measured on the
+       schematic netlists
    * - H2
      - VBN, VG and VCP move nodes by more than the hysteresis holds, and the
        pin's kick reaches every copy through VCP.
      - high
      - built: the input cascode's gate has a line of its own (VCPI), and
        rows flip_*_settled hold each shared line's current at node 5 within
-       h/2 1.8 us after a flip; VBN misses that row at ss_cold
+       h/2 1.8 us after a flip; VBN misses that row at ss_cold by 0.05 nA
+       (run V, extracted array)
    * - H3
      - Supply ripple near 31.5 LSB can toggle D5 faster than the lower bits
        follow.
@@ -391,8 +394,8 @@ stands on the pending list.
      - measured, not met: under 50 mV at 2 MHz D5 rises 94.5 nA under its
        transition at tt and 109 nA at ff_hot, and at least 150 nA under it
        at ss_cold and ss_hot, against h/2 of 2.7 to 7.2 nA (row
-       flip_ripple_at_trip), and the near5 ripple case takes D5 across every
-       latch edge at tt. No hysteresis under 1/16 LSB holds this, so the
+       flip_ripple_at_trip, runs U and V, extracted array), and the near5
+       ripple case takes D5 across the latch edges at every corner (run V). No hysteresis under 1/16 LSB holds this, so the
        register needs a correction of its own, which waits for its review
    * - H4
      - The hysteresis is in neither the calibration budget nor the model.
@@ -641,17 +644,19 @@ added, which the table names where it covers a finding.
        trip, D5 made 49 edges, the last 1.85 us after the step; at ss_cold 15
        edges, the last at 2.01 us, and D5 at 0.89 V at 1.8 us.
      - high
-     - open. On the converter (``flip`` at tt, extracted array) D5 makes one
+     - open. On the converter (``flip`` at tt, run U, extracted array) D5 makes one
        edge on a 20 nA/us ramp, and 1.8 us after the flip every line moves
        node 5 by 2.8 nA or less, within h/2. At 0.2 us, though, VCN moves it
        by 86 nA and VG by 38 nA against the decision, far over h, so the
        kick from the array's own lines is larger than the reviewer's. A
-       Schmitt second inverter, tried on the reviewer's deck at tt, ended the
-       chatter only with h of 25 to 31 nA, which leaves no room for mismatch
+       Schmitt second inverter, tried on the reviewer's deck at tt (schematic
+       netlists, short runs kept out of the project), ended the chatter only
+       with h of 25 nA or more, which leaves no room for mismatch
        under 1/16 LSB, and is not taken (failure record 36). The near
        testbenches read late edges and decisions resting between the rails a
        few nA from the transitions of bits 5 to 2 at every corner, and one
-       code 31.7 LSB off at ss_cold (run U; rows near*, on the pending list)
+       code 31.7 LSB off at ss_cold (run U, extracted array; rows near*, on
+       the pending list)
    * - M2
      - A decision can rest between the rails with no disturbance. The sink
        is released only when DH falls, and DH trips at 50 to 61 % of VDD, so
@@ -670,7 +675,8 @@ added, which the table names where it covers a finding.
        ss_cold. The line capacitors share the ripple as the trip replica does
        at tt only.
      - high
-     - open, and a stop for review. On the converter (``flip`` at tt) D5 rises
+     - open, and a stop for review. On the converter (``flip`` at tt, run U,
+       extracted array) D5 rises
        94.5 nA under its transition under the same ripple, against h/2 of
        5.5 nA, so regeneration cannot hold it with h under 1/16 LSB. The plan
        then asks for a correction in the register, which changes the

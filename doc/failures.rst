@@ -837,10 +837,27 @@ The input cascode's own line added four devices to the bias generator, which
 comes first in the mismatch testbenches, so every later device took another
 mismatch draw and the 40 samples at tt became a new set. On it the copy 0
 gain spread read 0.122 % against 0.1 % (``signoff sim signoff/yelquant.toml
-mc_mirror --corner tt``) and the bit 5 unit spread at node 1 read 0.648 %
-against 0.6 % (``mc_array``), where run S had read at most 0.098 % and 0.57 %.
+mc_mirror --corner tt``, schematic netlists) and the bit 5 unit spread at
+node 1 read 0.648 % against 0.6 % (``mc_array``, extracted array), where run
+S had read at most 0.098 % and 0.57 %, and run V read the same as these runs.
 The same mirror testbench with another seed (``--seed 2``) read 0.079 % for
 copy 0 and at most 0.098 % for any copy, so the rows sit within the spread
 of a sigma taken from 40 samples, about 11 %, of their limits. No device was
 changed for them. Holding them on every draw needs more area in the copies
 and the bit 5 units.
+
+38. Near searches that found no transition
+------------------------------------------
+
+The first near testbenches started their search runs at the ramp's first
+level, 0.45 LSB under the transition, and at ss_cold ngspice found no
+operating point there by any method (``signoff sim signoff/yelquant.toml
+near5 --corner ss_cold``, extracted array). The runs then started from no
+input and rose to that level in 0.2 us, and at tt and ss_hot the rise
+overshot the bit 5 trip, so D5 stayed high for 1.8 us and the search failed
+on a decision high before its slow ramp. The rise now takes 1 us, and the
+decision is judged only from 3 us, after the core has settled. At ss_hot
+the search had also stopped on ngspice's warning that dynamic gmin stepping
+failed, though true gmin stepping went on to find the point; a failed
+stepping method is no longer taken as an error, while any error line that
+ngspice prints when every method fails still is.

@@ -450,28 +450,22 @@ def test_injection_feeds_the_input_with_iin_isolated(tmp_path):
     assert injected[63] == 31
 
 
-def test_model_rejects_an_incomplete_or_garbled_file(tmp_path):
-    text = NOMINAL.read_text()
-    short = tmp_path / "short.par"
-    short.write_text(text.replace("weight_5_0", "# weight_5_0"))
-    result = run_alone(tmp_path, short)
-    assert "FATAL" in result.stdout + result.stderr
-    doubled = tmp_path / "doubled.par"
-    doubled.write_text(text.replace("weight_5_0", "weight_5_1", 1))
-    result = run_alone(tmp_path, doubled)
-    assert "FATAL" in result.stdout + result.stderr
-    garbled = tmp_path / "garbled.par"
-    garbled.write_text(text.replace("delay_3 ", "delay_x "))
-    result = run_alone(tmp_path, garbled)
-    assert "FATAL" in result.stdout + result.stderr
-    without = tmp_path / "without.par"
-    without.write_text(text.replace("hysteresis_2", "# hysteresis_2"))
-    result = run_alone(tmp_path, without)
-    assert "not 136 distinct ones" in result.stdout + result.stderr
-    negative = tmp_path / "negative.par"
-    negative.write_text(text.replace("hysteresis_2    1.4e-08", "hysteresis_2    -1.4e-08"))
-    result = run_alone(tmp_path, negative)
-    assert "hysteresis_2 is negative" in result.stdout + result.stderr
+# name, text replaced, its replacement, what the model must report
+DAMAGED = [
+    ("short",    "weight_5_0",              "# weight_5_0",             "FATAL"),
+    ("doubled",  "weight_5_0",              "weight_5_1",               "FATAL"),
+    ("garbled",  "delay_3 ",                "delay_x ",                 "FATAL"),
+    ("without",  "hysteresis_2",            "# hysteresis_2",           "not 136 distinct ones"),
+    ("negative", "hysteresis_2    1.4e-08", "hysteresis_2    -1.4e-08", "hysteresis_2 is negative"),
+]
+
+
+@pytest.mark.parametrize("name, old, new, message", DAMAGED)
+def test_model_rejects_an_incomplete_or_garbled_file(tmp_path, name, old, new, message):
+    damaged = tmp_path / f"{name}.par"
+    damaged.write_text(NOMINAL.read_text().replace(old, new, 1))
+    result = run_alone(tmp_path, damaged)
+    assert message in result.stdout + result.stderr
 
 
 def test_written_parameters_are_read_back_by_the_model(tmp_path):

@@ -310,7 +310,7 @@ def test_stimulus_input_between_corners():
     assert stimulus.input_at(0.5e-6) == pytest.approx(2.0)
 
 
-def test_searches_ignore_the_lead():
+def test_searches_ignore_the_settling_time():
     stimulus = coarse_stimulus(5)
     time = np.arange(0, stimulus.stop, 5e-9)
     wave = decision(time, stimulus, UP, DOWN)

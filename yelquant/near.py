@@ -38,7 +38,7 @@ COARSE_RATE  = 20        # nA/us
 # the operating point at 31.05 LSB. They ramp to their first level in 1 us,
 # since a 0.2 us rise overshot the bit 5 trip at tt and D5 took 1.8 us to fall.
 SEARCH_RISE  = 1e-6      # s
-SEARCH_LEAD  = 3e-6      # s
+SEARCH_SETTLE  = 3e-6      # s
 FINE_START   = 60        # nA under the coarse rising transition
 FINE_BELOW   = 20        # nA, slow window under the coarse rising transition
 FINE_ABOVE   = 4         # nA, and over it
@@ -51,7 +51,7 @@ OFFSETS    = (2, 5, 10, 20)   # nA either side of the found transition
 HOLD       = 1e-6             # s at the start code before the step
 LATCH      = 1.8e-6           # s from the step to the latch edge
 AFTER      = 0.2e-6           # s from the latch edge to the next case
-CASE_LEAD  = 0.5e-6           # s before the first case
+CASE_START  = 0.5e-6           # s before the first case
 RELEASE    = 0.5e-6           # s, RST_N rises in near.sp
 # The register's reset synchroniser holds the codes at 0 until its second
 # clock edge, so two edges that nothing judges come before the first case.
@@ -109,11 +109,11 @@ def rate_time(span_na, rate):
 
 
 def coarse_stimulus(bit):
-    """Lead at the bottom, then up through the nominal transition."""
+    """Settling at the bottom, then up through the nominal transition."""
     low = NOMINAL[bit] - COARSE_BELOW
     high = NOMINAL[bit] + COARSE_ABOVE
-    stimulus = Stimulus([(0.0, 0.0), (SEARCH_RISE, low), (SEARCH_LEAD, low)])
-    end = SEARCH_LEAD + rate_time((high - low) * LSB * 1e9, COARSE_RATE)
+    stimulus = Stimulus([(0.0, 0.0), (SEARCH_RISE, low), (SEARCH_SETTLE, low)])
+    end = SEARCH_SETTLE + rate_time((high - low) * LSB * 1e9, COARSE_RATE)
     stimulus.ramp(end, high)
     stimulus.stop = end
     return stimulus
@@ -126,8 +126,8 @@ def fine_stimulus(rising):
     """
     nano = 1e-9 / LSB
     bottom = rising - FINE_START * nano
-    stimulus = Stimulus([(0.0, 0.0), (SEARCH_RISE, bottom), (SEARCH_LEAD, bottom)])
-    start = SEARCH_LEAD + rate_time(FINE_START - FINE_BELOW, COARSE_RATE)
+    stimulus = Stimulus([(0.0, 0.0), (SEARCH_RISE, bottom), (SEARCH_SETTLE, bottom)])
+    start = SEARCH_SETTLE + rate_time(FINE_START - FINE_BELOW, COARSE_RATE)
     turn = start + rate_time(FINE_BELOW + FINE_ABOVE, FINE_RATE)
     end = turn + rate_time(FINE_DOWN, FINE_RATE)
     stimulus.ramp(start, rising - FINE_BELOW * nano)
@@ -140,9 +140,9 @@ def fine_stimulus(rising):
 
 def coarse_transition(time, decision, stimulus, vdd):
     """Input in LSB where the decision first rises on the fast ramp, after the
-    lead in which the core settles from its rise out of no input."""
+    time in which the core settles from its rise out of no input."""
     time = np.asarray(time, dtype=float)
-    settled = time >= SEARCH_LEAD
+    settled = time >= SEARCH_SETTLE
     found = transitions(stimulus.input_at(time[settled]), np.asarray(decision)[settled],
                         vdd, True)
     if found.size == 0:
@@ -152,12 +152,12 @@ def coarse_transition(time, decision, stimulus, vdd):
 
 def found_transitions(time, decision, stimulus, windows, vdd):
     """Inputs in LSB where the decision last rises on the slow way up and last
-    falls on the way down. A rise between the lead and the slow window fails."""
+    falls on the way down. A rise between the settling time and the slow window fails."""
     time = np.asarray(time, dtype=float)
     decision = np.asarray(decision, dtype=float)
     start, turn, end = windows
     sweep = stimulus.input_at(time)
-    early = (time >= SEARCH_LEAD) & (time < start)
+    early = (time >= SEARCH_SETTLE) & (time < start)
     if np.any(decision[early] > vdd / 2):
         raise MeasureError("the decision is high before the slow ramp up")
     up = (time >= start) & (time <= turn)
@@ -193,7 +193,7 @@ def case_stimulus(bit, up, down):
     """Step cases, then the slow ramp and the ripple case where the bit has them."""
     first = step_cases(up, down)[0][0]
     stimulus = Stimulus([(0.0, first)], flush=[RELEASE + delay for delay in FLUSH])
-    time = CASE_LEAD
+    time = CASE_START
     for start, target in step_cases(up, down):
         stimulus.step(time, start)
         stimulus.step(time + HOLD, target)
@@ -204,12 +204,12 @@ def case_stimulus(bit, up, down):
     # crosses each found transition midway between two latch edges.
     if bit in RAMP_BITS:
         rate = RAMP_RATE * NA_US
-        lead = rate * (LATCH + PERIOD / 2)
+        approach = rate * (LATCH + PERIOD / 2)
         turn = ramp_turn((up - down) * LSB * 1e9)
         stimulus.step(time, 0)
         start = time + HOLD
-        stimulus.step(start - EDGE, up - lead / LSB)
-        rising = start + lead / rate
+        stimulus.step(start - EDGE, up - approach / LSB)
+        rising = start + approach / rate
         peak = rising + turn * 1e-9 / rate
         falling = peak + (turn * 1e-9 + (up - down) * LSB) / rate
         end = falling + PERIOD / 2 + AFTER

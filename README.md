@@ -26,7 +26,8 @@ way the group is steered. Each comparison node is held by two clamps whose
 gates come from replicas of the clamps sitting at a replica of the first
 inverter's trip point, through unity-gain followers of 2 uA each. Each
 comparator steers two small feedback currents into its node or a dump by its
-own decision, so the decision regenerates with a hysteresis of 10 to 16 nA.
+own decision, so the decision regenerates with a hysteresis of 10 to 16 nA
+(hysteresis testbench, run U, schematic netlists).
 The input cascode has a gate line of its own, apart from the copies'
 cascodes.
 
